@@ -1,0 +1,182 @@
+comparator input-referred noise at the balanced evaluation point
+* ------------------------------------------------------------
+* noise.sp  comparator input-referred noise estimate from .noise
+* ------------------------------------------------------------
+
+* ------------------------------------------------------------
+* Method
+* ------------------------------------------------------------
+* ngspice has no periodic noise analysis, so the figure is an estimate. Until the cross-coupled PMOS
+* conduct, the comparator is a pair of current integrators on dp and dn, and its decision noise is the
+* input-referred noise of that phase. A copy running in transient gives the integration time T_int, from
+* dp and dn leaving ground to xp and xn starting to rise, and the voltage that ends it. A second copy is
+* held at the middle of that ramp with clkc high. Its dp and dn are tied through 1 H inductors to half
+* the end voltage, and xp and xn to ground, so the operating point is DC and balanced and the loop
+* cannot regenerate. Across the band the inductors are open, so each integration node is a capacitor
+* fed by its half of the pair. An integrator over T_int has a noise bandwidth of 1/(2*T_int), so the
+* input-referred density is integrated from 10 kHz up to that frequency. The lower limit keeps the
+* flicker noise that changes within one sine record of 64 conversions.
+
+* ------------------------------------------------------------
+* Transient copy
+* ------------------------------------------------------------
+* The plates are 2.36 pF of MIM and start from .ic at 0.6 V with 0.1 LSB between them.
+.param vd_tran = 0.234m
+.csparam vd_tran = 0.234m
+
+vdd   vdd    0 {vdd}
+vclk  clock  0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
+rclk  clock  clka 50
+xbclk clka 0 0 vdd vdd tclkc sky130_fd_sc_hd__buf_2
+xtr   tp tn tclkc toutp toutn vdd 0 comparator
+xtlp  toutp 0 0 vdd vdd tbufp sky130_fd_sc_hd__buf_1
+xtln  toutn 0 0 vdd vdd tbufn sky130_fd_sc_hd__buf_1
+xcp1  0 tp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcp2  0 tp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcp3  0 tp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcp4  0 tp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcn1  0 tn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcn2  0 tn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcn3  0 tn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcn4  0 tn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+.ic v(tp)={0.6+vd_tran/2} v(tn)={0.6-vd_tran/2}
+
+* ------------------------------------------------------------
+* Held copy
+* ------------------------------------------------------------
+* The input sources sit directly on the gates because they are the reference of the input-referred figure.
+vhclk hclock 0 {vdd}
+rhclk hclock hclka 50
+xbhclk hclka 0 0 vdd vdd hclkc sky130_fd_sc_hd__buf_2
+xnz   hp hn hclkc houtp houtn vdd 0 comparator
+xhlp  houtp 0 0 vdd vdd hbufp sky130_fd_sc_hd__buf_1
+xhln  houtn 0 0 vdd vdd hbufn sky130_fd_sc_hd__buf_1
+vhp   hp 0 dc 0.6 ac 1
+vhn   hn 0 dc 0.6 ac 0
+vhold hold 0 0.3
+ldp   xnz.dp hold 1
+ldn   xnz.dn hold 1
+lxp   xnz.xp 0    1
+lxn   xnz.xn 0    1
+
+* ------------------------------------------------------------
+* Reset copy
+* ------------------------------------------------------------
+* clkc low, for the input capacitance that the DAC sees while it settles
+vrclk rclock 0 0
+rrclk rclock rclka 50
+xbrclk rclka 0 0 vdd vdd rclkc sky130_fd_sc_hd__buf_2
+xrs   rp rn rclkc routp routn vdd 0 comparator
+xrlp  routp 0 0 vdd vdd rbufp sky130_fd_sc_hd__buf_1
+xrln  routn 0 0 vdd vdd rbufn sky130_fd_sc_hd__buf_1
+vrp   rp 0 dc 0.6 ac 1
+vrn   rn 0 dc 0.6 ac 1 180
+
+.control
+save v(xtr.dp) v(xtr.dn) v(xtr.xp) v(xtr.xn)
+tran 10p 40n
+
+* ------------------------------------------------------------
+* Integration time
+* ------------------------------------------------------------
+let dcm = (v(xtr.dp) + v(xtr.dn))/2
+let xcm = (v(xtr.xp) + v(xtr.xn))/2
+let ddiff = v(xtr.dn) - v(xtr.dp)
+let xdiff = v(xtr.xn) - v(xtr.xp)
+let tstart = -1
+let tend = -1
+let vtrip = -1
+meas tran tstart when dcm=0.02 rise=1
+meas tran tend when xcm=0.02 rise=1
+meas tran vtrip find dcm when xcm=0.02 rise=1
+meas tran gain_diff find ddiff when xcm=0.02 rise=1
+meas tran latch_diff find xdiff when xcm=0.02 rise=1
+if (tstart lt 0) | (tend lt tstart) | (vtrip lt 0)
+  echo "error: integration phase not found"
+  quit 1
+end
+* The latch nodes must still be balanced where the window closes, or the phase was not linear
+if abs(latch_diff) gt 3m
+  echo "error: latch nodes differ by $&latch_diff V at the end of integration"
+  quit 1
+end
+let t_int = tend - tstart
+let band = 1/(2*t_int)
+let vmid = vtrip/2
+let gain = gain_diff/vd_tran
+set band_value = "$&band"
+set vmid_value = "$&vmid"
+set t_int_value = "$&t_int"
+set vtrip_value = "$&vtrip"
+set gain_value = "$&gain"
+
+* ------------------------------------------------------------
+* Balanced point
+* ------------------------------------------------------------
+alter vhold dc = $vmid_value
+delete all
+op
+let tkelvin = @rhclk[temp] + 273.15
+let ip = i(ldp)
+let in = i(ldn)
+let dpn = abs(v(xnz.dp) - v(xnz.dn))
+let xpn = abs(v(xnz.xp) - v(xnz.xn))
+if (dpn gt 2m) | (xpn gt 2m)
+  echo "error: held nodes differ, dp-dn $&dpn V, xp-xn $&xpn V"
+  quit 1
+end
+if (ip lt 0.1u) | (abs(ip - in) gt 0.01*ip)
+  echo "error: pair currents unbalanced or off, $&ip A and $&in A"
+  quit 1
+end
+set ip_value = "$&ip"
+set tkelvin_value = "$&tkelvin"
+
+* ------------------------------------------------------------
+* Noise
+* ------------------------------------------------------------
+noise v(xnz.dp, xnz.dn) vhp dec 20 10k $band_value
+setplot noise2
+let input_noise_mv = 1e3*inoise_total
+if input_noise_mv le 0
+  echo "error: no noise figure"
+  quit 1
+end
+
+* ------------------------------------------------------------
+* Hand estimate
+* ------------------------------------------------------------
+* Charge noise of one side over T_int is 2kT*gamma*gm*T_int, with gm*T_int = gain*C and
+* C = I*T_int/vtrip, so the input-referred variance is 4kT*gamma/(gain*C). gamma is 2/3.
+let boltzmann = 1.380649e-23
+let c_int = $ip_value*$t_int_value/$vtrip_value
+let hand_noise_mv = 1e3*sqrt(4*boltzmann*$tkelvin_value*(2/3)/($gain_value*c_int))
+set hand_value = "$&hand_noise_mv"
+set c_int_value = "$&c_int"
+set noise_value = "$&input_noise_mv"
+
+* ------------------------------------------------------------
+* Input capacitance
+* ------------------------------------------------------------
+* Taken at the band edge, where the integrator gain is that of the real window. The held copy is
+* driven differentially for this run only.
+alter vhn acmag = 1
+alter vhn acphase = 180
+ac lin 1 $band_value $band_value
+let cin_eval_ff = -1e15*imag(i(vhp))/(2*pi*real(frequency))
+let cin_reset_ff = -1e15*imag(i(vrp))/(2*pi*real(frequency))
+
+let band_mhz = 1e-6*$band_value
+let t_int_ns = 1e9*$t_int_value
+let c_int_ff = 1e15*$c_int_value
+echo "input_noise_mv = $noise_value"
+echo "hand_noise_mv = $hand_value"
+echo "band_mhz = $&band_mhz"
+echo "t_int_ns = $&t_int_ns"
+echo "integration_gain = $gain_value"
+echo "c_int_ff = $&c_int_ff"
+echo "cin_eval_ff = $&cin_eval_ff"
+echo "cin_reset_ff = $&cin_reset_ff"
+.endc
+
+.end

@@ -1,0 +1,31 @@
+bisalt power: supply and reference power at 1 MS/s, gate-level logic
+* ------------------------------------------------------------
+* power.sp  whole-circuit power over two conversions
+* ------------------------------------------------------------
+.include ../cells/bisalt_gates.spice
+.include include/macro_bench.sp
+
+* clock, 16 MHz with 1 ns edges
+Vclk       clk_src  0  pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+
+Vpd        pd_src   0  pwl(0 {vdd} 0.3u {vdd} 0.301u 0)
+
+* mid-scale sine slice, so every capacitor moves as in normal use
+Vinp       vinp_src 0  sin(0.6  0.566 453.125k)
+Vinn       vinn_src 0  sin(0.6 -0.566 453.125k)
+
+Xdut vinp vinn vref vcm clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd 0 bisalt_gates
+
+.save v(valid) i(Vdd) i(Vref)
+.tran 2n 8u
+.meas tran supply_avg    avg i(Vdd)  from=6u to=8u
+.meas tran reference_avg avg i(Vref) from=6u to=8u
+.meas tran supply_uw     param='-supply_avg*vdd*1e6'
+.meas tran reference_uw  param='-reference_avg*vref*1e6'
+.meas tran total_uw      param='supply_uw + reference_uw'
+
+* two valid pulses in the window show that the macro converted throughout
+.meas tran valid_first   when v(valid)='vdd/2' rise=1 from=6u
+.meas tran valid_second  when v(valid)='vdd/2' rise=2 from=6u
+.meas tran conversion_us param='(valid_second - valid_first)*1e6'
+.end

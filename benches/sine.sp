@@ -1,0 +1,35 @@
+bisalt sine: -0.5 dBFS coherent sine, 64 samples at 1 MS/s
+* ------------------------------------------------------------
+* sine.sp  whole-circuit SNDR of a coherent sine
+* ------------------------------------------------------------
+.include ../cells/bisalt.spice
+.include include/macro_bench.sp
+
+* clock, 16 MHz with 1 ns edges
+Vclk       clk_src  0  pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+
+* power-down released after 0.5 us
+Vpd        pd_src   0  pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
+
+* 29 cycles in 64 samples, 0.566 V peak on each side
+.param fin = '29/64*1meg'
+.param peak = '0.6*10**(-0.5/20)'
+Vinp       vinp_src 0  sin(0.6  {peak} {fin})
+Vinn       vinn_src 0  sin(0.6 {-peak} {fin})
+
+Xdut vinp vinn vref vcm clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd 0 bisalt
+
+.save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(vinp_src) v(vinn_src) i(Vdd) i(Vref)
+.tran 5n 70u
+.meas tran supply_avg    avg i(Vdd)  from=10u to=70u
+.meas tran reference_avg avg i(Vref) from=10u to=70u
+.meas tran power_uw      param='-(supply_avg*vdd + reference_avg*vref)*1e6'
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vin_diff = v(vinp_src) - v(vinn_src)
+wrdata trace.txt v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) vin_diff
+.endc
+.end

@@ -1,0 +1,151 @@
+# ------------------------------------------------------------
+# measure.py  codes, spectrum and linearity of bench traces
+# ------------------------------------------------------------
+import math
+
+import numpy as np
+
+FULL_SCALE = 2.4                  # differential, V, at vref = 1.2 V
+BITS = 10
+LSB = FULL_SCALE / 2**BITS        # 2.34 mV
+SAMPLE_TO_VALID = 0.72e-6         # switch opening to the valid pulse, 11.5 cycles
+
+
+class TraceError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------
+# trace reading
+# ------------------------------------------------------------
+
+def read_trace(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise TraceError(f"no trace: {error}") from error
+    if len(lines) < 3:
+        raise TraceError(f"{path}: too few lines")
+    names = lines[0]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise TraceError(f"{path}: unreadable line: {error}") from error
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise TraceError(f"{path}: rows do not match the header {names}")
+    return {name.lower(): rows[:, index] for index, name in enumerate(names)}
+
+
+def read_values(path, count, limit=10.0):
+    """One number a line, exactly count of them, each within the limit."""
+    values = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                text = line.strip()
+                if not text:
+                    continue
+                try:
+                    value = float(text)
+                except ValueError as error:
+                    raise TraceError(f"{path}:{number}: not a number: {text!r}") from error
+                if not math.isfinite(value) or abs(value) > limit:
+                    raise TraceError(f"{path}:{number}: out of range: {text!r}")
+                values.append(value)
+    except OSError as error:
+        raise TraceError(f"no samples: {error}") from error
+    if len(values) != count:
+        raise TraceError(f"{path}: {len(values)} values, {count} expected")
+    return np.array(values)
+
+
+def codes_at_valid(trace, vdd, settle=20e-9):
+    """(time of valid, code) for each rising edge of valid, bits read settle after it."""
+    time = trace["time"]
+    valid = trace["v(valid)"] > vdd / 2
+    edges = np.flatnonzero(~valid[:-1] & valid[1:]) + 1
+    results = []
+    for edge in edges:
+        when = time[edge] + settle
+        if when > time[-1]:
+            break
+        code = 0
+        for bit in range(BITS):
+            level = np.interp(when, time, trace[f"v(code{bit})"])
+            if abs(level - vdd / 2) < 0.2 * vdd:
+                raise TraceError(f"code bit {bit} at {level:.3f} V at {when * 1e6:.3f} us is no logic level")
+            code |= (level > vdd / 2) << bit
+        results.append((time[edge], code))
+    return results
+
+
+def input_at(trace, when):
+    """Differential input at the given time."""
+    return float(np.interp(when, trace["time"], trace["vin_diff"]))
+
+
+# ------------------------------------------------------------
+# spectrum of a coherent record
+# ------------------------------------------------------------
+
+def spectrum(codes):
+    """SNDR and SFDR (dB) of a coherent record, no window, DC excluded."""
+    values = np.asarray(codes, dtype=float)
+    if values.size < 8:
+        raise TraceError(f"{values.size} samples are too few for a spectrum")
+    power = np.abs(np.fft.rfft(values - values.mean())) ** 2
+    power[0] = 0.0
+    if values.size % 2 == 0:
+        power[-1] /= 2
+    signal_bin = int(np.argmax(power))
+    signal = power[signal_bin]
+    others = np.delete(power[1:], signal_bin - 1)
+    if signal <= 0 or others.sum() <= 0:
+        raise TraceError("the record has no signal or no error at all")
+    sndr = 10 * math.log10(signal / others.sum())
+    sfdr = 10 * math.log10(signal / others.max())
+    return {"sndr_db": sndr, "sfdr_db": sfdr, "enob": (sndr - 1.76) / 6.02, "signal_bin": signal_bin}
+
+
+# ------------------------------------------------------------
+# static linearity against the endpoint line
+# ------------------------------------------------------------
+
+def endpoint(inputs, codes):
+    """Largest error from the endpoint line (LSB), gain error (%) and offset (LSB)."""
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if inputs.size < 3 or inputs.size != codes.size:
+        raise TraceError(f"{inputs.size} inputs and {codes.size} codes")
+    order = np.argsort(inputs)
+    inputs, codes = inputs[order], codes[order]
+    if inputs[-1] - inputs[0] <= 0:
+        raise TraceError("the inputs span no range")
+    slope = (codes[-1] - codes[0]) / (inputs[-1] - inputs[0])
+    line = codes[0] + slope * (inputs - inputs[0])
+    ideal = (2**BITS - 1) / 2 + inputs / LSB
+    return {
+        "max_error_lsb": float(np.max(np.abs(codes - line))),
+        "gain_error_pct": float(100 * (slope * LSB - 1)),
+        "offset_lsb": float(np.mean(codes - ideal)),
+    }
+
+
+# ------------------------------------------------------------
+# wake-up
+# ------------------------------------------------------------
+
+def wake_time(codes, release, tolerance=2, settled_count=4):
+    """Time from release to the first code within tolerance of the settled code."""
+    if len(codes) <= settled_count:
+        raise TraceError(f"{len(codes)} codes leave no settled value")
+    settled = float(np.median([code for _, code in codes[-settled_count:]]))
+    spread = max(abs(code - settled) for _, code in codes[-settled_count:])
+    if spread > tolerance:
+        raise TraceError(f"the last codes spread by {spread} LSB, so the code never settled")
+    for when, code in codes:
+        if when > release and abs(code - settled) <= tolerance:
+            return when - release, settled
+    raise TraceError("no code came within the tolerance")

@@ -1,0 +1,67 @@
+* ------------------------------------------------------------
+* sample_switch.spice  LVT top-plate transmission gate, switched bodies
+* ------------------------------------------------------------
+*
+* The NMOS sits in its own p-well (bn) over deep n-well, the PMOS in its own
+* n-well (bp). Both wells follow vin while tracking, which removes the body
+* effect from the on-resistance, and go to vss and vdd while the switch is off,
+* so no junction on vout is forward-biased by the held top plate.
+
+.subckt sample_switch vin vout sw sw_b vdd vss
+
+* ------------------------------------------------------------
+* Main transmission gate
+* ------------------------------------------------------------
+* Drains face vout on the shared inner stripes to keep vout's junction small.
+* There are no charge-injection dummies. A dummy is on while the switch holds,
+* and its channel made the load on vout swing from 23 to 70 fF with the held
+* voltage. Injection is common to both sides and nearly linear in vin.
+
+* lower end of vin and the mid range, doubled with xmp to halve tau variation
+xmn      vout  sw    vin  bn   sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.15 nf=2
++        ad=1.16  as=2.32  pd=8.58  ps=17.16
+* upper end of vin, tau variation 0.66 ns at ss_cold
+xmp      vout  sw_b  vin  bp   sky130_fd_pr__pfet_01v8_lvt  w=56 l=0.35 nf=8
++        ad=8.12  as=10.15 pd=58.32 ps=72.9
+
+* ------------------------------------------------------------
+* P-well switching
+* ------------------------------------------------------------
+* The well is tied to vin by a transmission gate, because the gate edges couple
+* into a well held by a single device and lift it above vin.
+
+* well to vin while tracking, n side in the switched p-well
+xbn_inn  bn    sw    vin  bn   sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15 nf=1
++        ad=0.29  as=0.29  pd=2.58  ps=2.58
+* well to vin while tracking, p side in a vdd n-well so both p+ stay reverse-biased
+xbn_inp  bn    sw_b  vin  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35 nf=1
++        ad=0.29  as=0.29  pd=2.58  ps=2.58
+* well to vss while off, drawn in the substrate so its n+ on bn never forward-biases
+xbn_off  bn    sw_b  vss  vss  sky130_fd_pr__nfet_01v8      w=1  l=0.15 nf=1
++        ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ------------------------------------------------------------
+* N-well switching
+* ------------------------------------------------------------
+
+* well to vin while tracking, p side in the switched n-well
+xbp_inp  bp    sw_b  vin  bp   sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35 nf=1
++        ad=0.29  as=0.29  pd=2.58  ps=2.58
+* well to vin while tracking, n side in the substrate so both n+ stay reverse-biased
+xbp_inn  bp    sw    vin  vss  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15 nf=1
++        ad=0.29  as=0.29  pd=2.58  ps=2.58
+* well to vdd while off, in a vdd n-well so its p+ on bp never forward-biases
+xbp_off  bp    sw    vdd  vdd  sky130_fd_pr__pfet_01v8      w=1  l=0.15 nf=1
++        ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------
+
+* strap from the gate drains to the array top plate, 10 um of met2
+cw_vout  vout  vss  1f
+* gate lines of the main devices and dummies, 15 um each
+cw_sw    sw    vss  2f
+cw_sw_b  sw_b  vss  2f
+
+.ends sample_switch

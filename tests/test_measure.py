@@ -1,0 +1,155 @@
+# ------------------------------------------------------------
+# test_measure.py  known answers for the bench measurements
+# ------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from bisalt import measure, post
+
+
+def sine_record(amplitudes, count=64, cycles=29):
+    index = np.arange(count)
+    return sum(amplitude * np.sin(2 * np.pi * harmonic * cycles * index / count)
+               for harmonic, amplitude in amplitudes.items())
+
+
+# ------------------------------------------------------------
+# spectrum
+# ------------------------------------------------------------
+
+def test_spectrum_known_harmonics():
+    figures = measure.spectrum(sine_record({1: 100.0, 2: 0.5, 3: 1.0}))
+    assert figures["sndr_db"] == pytest.approx(10 * math.log10(100**2 / (0.5**2 + 1.0**2)), abs=1e-6)
+    assert figures["sfdr_db"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["signal_bin"] == 29
+
+
+def test_spectrum_worst_spur_in_either_order():
+    first = measure.spectrum(sine_record({1: 100.0, 2: 1.0, 3: 0.25}))
+    second = measure.spectrum(sine_record({1: 100.0, 2: 0.25, 3: 1.0}))
+    assert first["sfdr_db"] == pytest.approx(40.0, abs=1e-6)
+    assert second["sfdr_db"] == pytest.approx(40.0, abs=1e-6)
+
+
+def test_spectrum_ignores_dc():
+    plain = measure.spectrum(sine_record({1: 100.0, 3: 1.0}))
+    shifted = measure.spectrum(sine_record({1: 100.0, 3: 1.0}) + 511.5)
+    assert shifted["sndr_db"] == pytest.approx(plain["sndr_db"], abs=1e-9)
+
+
+def test_spectrum_needs_a_record():
+    with pytest.raises(measure.TraceError):
+        measure.spectrum([1, 2, 3])
+    with pytest.raises(measure.TraceError):
+        measure.spectrum(np.zeros(64))
+
+
+# ------------------------------------------------------------
+# endpoint line
+# ------------------------------------------------------------
+
+def test_endpoint_gain_and_worst_error():
+    inputs = np.linspace(-1.125, 1.125, 16)
+    codes = 511.5 + 1.02 * inputs / measure.LSB
+    codes[5] += 3.0
+    codes[9] -= 2.0
+    figures = measure.endpoint(inputs, codes)
+    assert figures["max_error_lsb"] == pytest.approx(3.0, abs=1e-9)
+    assert figures["gain_error_pct"] == pytest.approx(2.0, abs=1e-9)
+    swapped = codes.copy()
+    swapped[5], swapped[9] = codes[5] - 5.0, codes[9] + 5.0
+    assert measure.endpoint(inputs, swapped)["max_error_lsb"] == pytest.approx(3.0, abs=1e-9)
+
+
+def test_endpoint_order_of_points_does_not_matter():
+    inputs = np.linspace(-1.0, 1.0, 16)
+    codes = 500.0 + inputs / measure.LSB
+    codes[3] += 1.5
+    order = np.random.default_rng(7).permutation(16)
+    assert measure.endpoint(inputs[order], codes[order])["max_error_lsb"] == pytest.approx(1.5, abs=1e-9)
+
+
+def test_endpoint_offset_sign():
+    inputs = np.linspace(-1.0, 1.0, 16)
+    figures = measure.endpoint(inputs, 511.5 + 4.0 + inputs / measure.LSB)
+    assert figures["offset_lsb"] == pytest.approx(4.0, abs=1e-9)
+
+
+def test_endpoint_refuses_bad_input():
+    with pytest.raises(measure.TraceError):
+        measure.endpoint([0.1, 0.2], [1, 2])
+    with pytest.raises(measure.TraceError):
+        measure.endpoint([0.1, 0.1, 0.1], [1, 2, 3])
+
+
+# ------------------------------------------------------------
+# wake-up
+# ------------------------------------------------------------
+
+def test_wake_time_first_code_in_tolerance():
+    codes = [(1.5e-6, 300), (2.5e-6, 690), (3.5e-6, 681), (4.5e-6, 684), (5.5e-6, 683), (6.5e-6, 683), (7.5e-6, 682)]
+    seconds, settled = measure.wake_time(codes, 0.5e-6)
+    assert settled == pytest.approx(683.0)
+    assert seconds == pytest.approx(3.0e-6)
+
+
+def test_wake_time_unsettled_fails():
+    codes = [(1e-6, 100), (2e-6, 200), (3e-6, 300), (4e-6, 400), (5e-6, 500)]
+    with pytest.raises(measure.TraceError):
+        measure.wake_time(codes, 0.0)
+
+
+# ------------------------------------------------------------
+# traces
+# ------------------------------------------------------------
+
+def write_trace(path, vdd=1.8, codes=(5, 1000), shift=0.0):
+    """Two valid pulses; each code is set on valid's rising edge and cleared at its fall."""
+    names = ["time", "v(valid)"] + [f"v(code{bit})" for bit in range(10)] + ["vin_diff"]
+    rows = []
+    for step in range(400):
+        time = step * 5e-9
+        pulse = next((index for index, start in enumerate((0.5e-6, 1.5e-6)) if start <= time < start + 62.5e-9), None)
+        code = codes[pulse] if pulse is not None else 0
+        bits = [vdd * ((code >> bit) & 1) for bit in range(10)]
+        rows.append([time, vdd * (pulse is not None)] + bits + [0.1 + shift * time])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+
+
+def test_codes_read_after_the_rising_edge(tmp_path):
+    write_trace(tmp_path / "trace.txt")
+    codes = measure.codes_at_valid(measure.read_trace(tmp_path / "trace.txt"), 1.8)
+    assert [code for _, code in codes] == [5, 1000]
+    assert codes[0][0] == pytest.approx(0.5e-6, abs=5e-9)
+
+
+def test_missing_trace_fails(tmp_path):
+    with pytest.raises(measure.TraceError):
+        measure.read_trace(tmp_path / "trace.txt")
+    assert post.main(["sine", "--dir", str(tmp_path), "--vdd", "1.8"]) == 1
+
+
+def test_garbled_trace_fails(tmp_path):
+    write_trace(tmp_path / "trace.txt")
+    with open(tmp_path / "trace.txt", "a") as handle:
+        handle.write("1e-6 garbage\n")
+    with pytest.raises(measure.TraceError):
+        measure.read_trace(tmp_path / "trace.txt")
+
+
+def test_truncated_trace_fails(tmp_path):
+    write_trace(tmp_path / "trace.txt")
+    lines = (tmp_path / "trace.txt").read_text().splitlines()
+    (tmp_path / "trace.txt").write_text("\n".join(lines[:-1] + [lines[-1][:20]]) + "\n")
+    with pytest.raises(measure.TraceError):
+        measure.read_trace(tmp_path / "trace.txt")
+
+
+def test_sine_needs_a_full_record(tmp_path):
+    write_trace(tmp_path / "trace.txt")
+    assert post.main(["sine", "--dir", str(tmp_path), "--vdd", "1.8"]) == 1

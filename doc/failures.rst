@@ -1,0 +1,111 @@
+..
+   ------------------------------------------------------------
+   failures.rst  design failures met, with cause and fix
+   ------------------------------------------------------------
+
+Design failures
+===============
+
+Each failure below was met in a simulation of the first cut. The figures are
+from the schematic, run with ``signoff sim signoff/bisalt.toml BENCH --corner C``
+unless another run is named.
+
+1. Vcm generator
+----------------
+
+1.1 Vcm settled at 0.42 V
+   The series PMOS had its n-well on vdd. With 0.6 V of body bias it stayed near
+   threshold and dropped 0.36 V at 2.6 uA, so vcm settled at 0.42 V instead of
+   0.6 V (wakeup bench at tt). The n-well now sits on vref, the switch's own
+   source, and the device is 4/0.15 um. A stand-alone run of the divider at tt
+   then gave 0.593 V after 4 us and 0.597 V after 8 us.
+
+2. Sampling switch
+------------------
+
+2.1 Bodies tied to vin forward-bias the held top plate
+   With the n-well at vinn, a top plate lifted 0.54 V by c0 forward-biases the
+   PMOS drain junction for the whole conversion, and the lost charge cannot be
+   recovered by redundancy. The wells now follow vin only while tracking and go
+   to vdd and vss while the switch is off. The switch_hold bench at ff_hot shows
+   a droop of 0.043 LSB and a smallest reverse bias of 48 mV on vout.
+
+2.2 Bodies on the rails leave a large tau variation
+   With both bodies on the rails, the body effect in mid-range gave a tau
+   variation of about 5.8 ns at ss_cold for an 8/16 um gate. Keeping it within
+   1.5 ns would have needed about 106 fF on vout. Switched wells fix this.
+
+2.3 LVT PMOS at 0.15 um has no model
+   The kit's pfet_01v8_lvt is binned from 0.35 um, so that length is used.
+
+2.4 Transient stopped with a time step too small
+   A well tied to vin by a single device was lifted above vin by the gate edges,
+   so each well is tied by a transmission gate. The run still stopped with the
+   kit's well diodes (p-well to deep n-well, n-well to substrate) in the cell,
+   under every solver setting tried, so these diodes are left out. The well
+   junction capacitances are therefore not modelled; they load only the well nodes.
+
+2.5 Charge-injection dummies made Cp depend on the held voltage
+   A dummy is on while the switch holds. The half-size PMOS dummy's channel made
+   the switch's load on vout vary from 22.6 to 69.9 fF over 0 to 1.16 V at tt.
+   The dummies were removed. The load is now 17.7 to 20.4 fF at tt, and the
+   switch_track SNDR at ss_cold did not drop (59.7 dB with dummies, 59.8 dB
+   without, at the first-cut widths).
+
+2.6 Tracking distortion at ss_cold
+   The first cut (NMOS 4 um, PMOS 28 um) had a tau variation of 1.41 ns and a
+   track SNDR of 59.7 dB at ss_cold. Both widths were doubled, which gives
+   0.66 ns and 63.5 dB, with the load on vout still at 19.3 to 23.4 fF.
+
+3. Comparator
+-------------
+
+3.1 Integration too short
+   The first cut (tail 2/0.15 um, no integration capacitor) integrated for about
+   0.15 ns with a gain near 1.5. A narrow tail (0.42/0.6 um) limits the current
+   and a 2 x 2 um MIM loads each integration node.
+
+3.2 Wide tail raised the noise
+   A wide tail (4/0.15 um) put the pair in strong inversion and gave 0.54 mV at
+   ss_hot. The narrow tail gives 0.345 mV, and the 16 LSB case at 0.88 V still
+   resolves in 10.9 ns at ss_cold, so the wide tail of the plan was not kept.
+
+3.3 Decision bench saw no output edge
+   The output SR latch powered up in the state of the expected decision. Each
+   case now starts the latch in the opposite state by an initial condition.
+
+3.4 Noise operating point did not hold
+   Nodes held through 1 kH inductors drifted in ngspice's operating point. 1 H
+   holds them and is still open across the noise band.
+
+4. Conversion logic
+-------------------
+
+4.1 A 34-bit d_cosim output vector was misread
+   The d_cosim glue tests output bits with an int shift, so bits 31 and up read
+   wrong (valid showed cp1). The wrapper now has two 17-bit output halves, and
+   ``make cosim`` checks their order in the generated header.
+
+4.2 Clock-gate clear lost in synthesis
+   Yosys merged the asynchronous clear of the gate's latch into a plain latch.
+   The gate instantiates dlrtn_1 and and2_1 under SYNTHESIS, with the
+   behavioural form for simulators.
+
+4.3 The d_cosim logic was never cleared
+   A reset held low from time zero gives Verilator no clear edge, so its
+   registers kept their start values and valid stayed high. The benches now
+   pulse the reset low at 20 ns.
+
+5. Benches
+----------
+
+5.1 Parameters in control blocks
+   {vdd} is not substituted inside .control, so power figures failed. They are
+   computed by .meas lines in the netlist.
+
+5.2 Noise operating point needs ngspice's fallback
+   The held evaluation point of the noise bench does not converge by gmin or
+   source stepping, and ngspice finds it by its transient fallback. The bench
+   refuses the point unless the held nodes agree within 2 mV, both pair currents
+   are on and agree within 1%, so the figure rests on a checked point. This stays
+   a caveat of the estimate.

@@ -6,11 +6,11 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation before any circuit
-was simulated. The table below holds every finding, the fix and the test or run
-that covers it. Figures are from the schematic (``signoff sim`` runs at the
-corner named, or the whole ``signoff run`` of the README), since no block is
-drawn yet. Severity is S (serious) or M (minor).
+The plan has had two reviews, both made by reading it and calculating, before
+any circuit was simulated. The table below holds every finding, the fix and
+the test or run that covers it. Figures are from the schematic (``signoff
+sim`` runs at the corner named, or the whole ``signoff run`` of the README),
+since no block is drawn yet. Severity is S (serious) or M (minor).
 
 1. First review
 ---------------

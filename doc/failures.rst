@@ -96,6 +96,15 @@ unless another run is named.
    registers kept their start values and valid stayed high. The benches now
    pulse the reset low at 20 ns.
 
+4.4 The gate-level cycle counter raced on the pin clock edge
+   In the gate-level top the flops took the pin clock straight, with its 1 ns
+   edges through 50 Ohm. During the slow edge both latches of a dfrtp are partly
+   open: the counter's bit 0 once failed to toggle and once toggled on a falling
+   edge, so one conversion took 15 cycles and the next 17. The power bench showed
+   it as a conversion time of 1.0625 us. The gate-level top now buffers clk,
+   rst_n and pd with kit cells as the d_cosim top does, as clock tree synthesis
+   would; the power bench at tt then reads 1.000 us (0.99995, schematic).
+
 5. Benches
 ----------
 

@@ -50,9 +50,9 @@ is from the schematic with estimated wire loads, since no block is drawn yet.
 | Transistors, extracted DAC: 16 DC inputs across full scale, largest error from the endpoint line, untrimmed | at most 2 LSB | 2 LSB (all corners 0.93333 to 2) | ff_hot | met on the schematic |
 | Transistors, extracted DAC: gain error of the 16 DC inputs, reported | reported | 3.0208 % (all corners 2.0833 to 4.6875) | tt | measured on the schematic (stretch) |
 | Transistors: power-down release to the first code within 2 LSB of its settled value | at most 8 us | 5.0654 us (all corners 5.0033 to 5.0654) | tt | met on the schematic |
-| Transistors: total power from supply and Vref at 1 MS/s | at most 150 uW | 28.888 uW | tt | met on the schematic |
-| Transistors: power-down current from supply and Vref | at most 200 nA | 13.47 nA | tt | met on the schematic (stretch) |
-| Transistors: power-down current from supply and Vref | at most 2000 nA | 1378.8 nA | ff_hot | met on the schematic (stretch) |
+| Transistors: total power from supply and Vref at 1 MS/s | at most 150 uW | 30.572 uW | tt | met on the schematic |
+| Transistors: power-down current from supply and Vref | at most 200 nA | 13.146 nA | tt | met on the schematic (stretch) |
+| Transistors: power-down current from supply and Vref | at most 2000 nA | 1379.3 nA | ff_hot | met on the schematic (stretch) |
 | Transistors, schematic comparator loaded by the logic: decision time at 0.5 LSB overdrive | at most 20 ns | 8.615 ns | ss_cold | met on the schematic |
 | Transistors, comparator: input-referred noise, an estimate from .noise | at most 0.6 mV | 0.34522 mV | ss_hot | met on the schematic |
 | Schematic front end: top-plate parasitic Cp, 4% of C at cap-low | at most 77 fF | 46.492 fF (all corners 41.801 to 46.492) | ss_hot | met on the schematic |
@@ -88,10 +88,10 @@ is on the pending list.
 
 ## 4. Run time
 
-The whole `signoff run` took 50 CPU minutes and 14 minutes on 8 cores. signoff
+The whole `signoff run` took 56 CPU minutes and 15 minutes on 8 cores. signoff
 runs benches and corners side by side. The longest single run is the sine bench
-(70 us of whole circuit, 14 minutes with the other benches beside it), followed
-by the gate-level power bench (9 minutes). Each bench's `minutes` in
+(70 us of whole circuit, 15 minutes with the other benches beside it), followed
+by the gate-level power bench (12 minutes). Each bench's `minutes` in
 signoff/bisalt.toml is at least three times the run seen here. They were set from
 these whole runs, not from 2 us slices, because the first 4.6 us of every
 whole-circuit bench is the wake-up count and a slice of it would not time a

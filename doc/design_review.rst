@@ -132,7 +132,7 @@ The second review read the plan again and gave two cases. Both held for the plan
      - S
      - The wells follow vin only while tracking and go to vdd and vss while the switch is off, NMOS in a p-well over deep n-well
      - switch_hold at ff_hot and ss_hot with 0.04 V and 1.16 V inputs and a falling input (row hold_droop); it prints the smallest reverse bias on vout
-     - Fixed: 0.043 LSB, reverse bias at least 48 mV at ff_hot
+     - Fixed: 0.043 LSB at ff_hot; reverse bias at least 48 mV at ff_hot and 46 mV at ss_hot (clean-clone signoff run of 2026-12-24, schematic)
    * - 16
      - A tau that varies over the swing distorts a near-Nyquist sine at ss_cold, and a low-frequency model sine hides it
      - S

@@ -8,9 +8,10 @@ Design review
 
 The plan has had two reviews, both made by reading it and calculating, before
 any circuit was simulated. The table below holds every finding, the fix and
-the test or run that covers it. Figures are from the schematic (``signoff
-sim`` runs at the corner named, or the whole ``signoff run`` of the README),
-since no block is drawn yet. Severity is S (serious) or M (minor).
+the test or run that covers it. Figures are from the schematic, since no block is
+drawn yet. Each comes from the whole ``signoff run`` of 2026-12-24 on a clean
+clone (the README's results) unless a ``signoff sim`` run at a named corner is
+given. Severity is S (serious) or M (minor).
 
 1. First review
 ---------------
@@ -38,7 +39,7 @@ The first review's fourteen findings are listed below with their state.
      - S
      - Cp budgeted at 77 fF; switch dummies removed because they made Cp depend on the held voltage
      - frontend bench at every corner (row frontend_cp) prints Cp and alpha; static at ff_hot; sine_tt
-     - Run: Cp 43 fF at tt, 42 fF at ff_hot
+     - Run: Cp 43 fF at tt, 42 fF at ff_hot, 46.5 fF at ss_hot
    * - 3
      - Model and transistor gain must agree within 0.34%; cdac alone misses 10 to 35 fF
      - S
@@ -56,7 +57,7 @@ The first review's fourteen findings are listed below with their state.
      - S
      - Asynchronous clear of every control register and clock gate, release through a two-stage synchroniser
      - pd_current with clk stopped; logic testbench with pd and rst_n asserted with clk stopped high and low
-     - Run: 13.5 nA at tt; the Icarus reset test row is still open
+     - Run: 13.1 nA at tt; the Icarus reset test row is still open
    * - 6
      - model_mc drew one comparator per sample, so every sample scored 0 or 100%
      - S
@@ -74,7 +75,7 @@ The first review's fourteen findings are listed below with their state.
      - M
      - c0 settles within 4 units, offset change within 5 LSB
      - DAC settling run; comparator_cm bench (offset against common mode)
-     - Partly run: comparator_cm at ss_cold gave an offset change of 0.7 mV from 0.6 to 0.88 V in two mismatch draws; no DAC settling bench yet
+     - Partly run: a ``signoff sim`` of comparator_cm at ss_cold gave an offset change of 0.7 mV from 0.6 to 0.88 V in two mismatch draws; no DAC settling bench yet
    * - 9
      - tau of 30 ns leaves 0.65 LSB of a full-scale step
      - M
@@ -104,7 +105,7 @@ The first review's fourteen findings are listed below with their state.
      - M
      - clk stopped in sleep is an operating condition; the current with clk running is printed
      - pd_current bench prints clock_running_na
-     - Run: 2.8 uA with clk running at tt
+     - Run: 4.5 uA with clk running at tt, 6.6 uA at ff_hot
    * - 14
      - LVT gates leak more at ff_hot and droop the held plates
      - M
@@ -132,7 +133,7 @@ The second review read the plan again and gave two cases. Both held for the plan
      - S
      - The wells follow vin only while tracking and go to vdd and vss while the switch is off, NMOS in a p-well over deep n-well
      - switch_hold at ff_hot and ss_hot with 0.04 V and 1.16 V inputs and a falling input (row hold_droop); it prints the smallest reverse bias on vout
-     - Fixed: 0.043 LSB at ff_hot; reverse bias at least 48 mV at ff_hot and 46 mV at ss_hot (clean-clone signoff run of 2026-12-24, schematic)
+     - Fixed: 0.043 LSB at ff_hot; reverse bias at least 48 mV at ff_hot and 46 mV at ss_hot
    * - 16
      - A tau that varies over the swing distorts a near-Nyquist sine at ss_cold, and a low-frequency model sine hides it
      - S

@@ -1,0 +1,50 @@
+# ------------------------------------------------------------
+# cdac_png.py  picture of the DAC layout for the documents
+# ------------------------------------------------------------
+"""Render build/cdac.gds, which cells/cdac_layout.tcl draws in Magic with the
+kit's MOS generators and painted MIM units and wires, into a small PNG.
+
+Usage: $PYTHON_EXE scripts/cdac_png.py build/cdac.gds doc/cdac_layout.png
+"""
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+# GDS layer: fill colour, dither pattern
+LAYERS = {
+    (64, 20): (0xd8d8ff, 2),   # nwell
+    (65, 20): (0x00a000, 1),   # diffusion
+    (66, 20): (0xd00000, 1),   # poly
+    (68, 20): (0x3050ff, 2),   # met1
+    (69, 20): (0xd000d0, 2),   # met2
+    (70, 20): (0x00b0b0, 3),   # met3
+    (89, 44): (0x505050, 1),   # capm
+    (71, 20): (0xc08000, 5),   # met4
+}
+
+
+def main(source, target):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(source, True)
+    view.max_hier()
+
+    layer = view.begin_layers()
+    while not layer.at_end():
+        properties = layer.current().dup()
+        style = LAYERS.get((properties.source_layer, properties.source_datatype))
+        properties.visible = style is not None
+        if style:
+            properties.fill_color = properties.frame_color = style[0]
+            properties.dither_pattern = style[1]
+        view.set_layer_properties(layer, properties)
+        layer.next()
+
+    view.zoom_fit()
+    view.save_image(target, 1000, 820)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])

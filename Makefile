@@ -13,25 +13,61 @@ LIBERTY    := $(CELL_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE  := $(CELL_LIB)/spice/sky130_fd_sc_hd.spice
 KIT_MODELS := $(CELL_LIB)/verilog/primitives.v $(CELL_LIB)/verilog/sky130_fd_sc_hd.v
 
-.PHONY: build test signoff cdac-check cosim gates rtl-test gates-test cosim-smoke clean
+.PHONY: build test signoff crossings cdac-check cdac-gds cdac-png cosim gates rtl-test gates-test cosim-smoke clean
 
 # ------------------------------------------------------------
 # Top-level targets
 # ------------------------------------------------------------
-build: cosim gates
+build: cosim gates cdac-gds
 
 test: cdac-check rtl-test
 	python3 -m pytest -q tests
 
+# The configurations run side by side on half of the cores each. Each one's
+# output is printed whole when it ends, and any failure fails the target.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_CORES   := 4
+
 signoff: build
-	@for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p $(BUILD)
+	@pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run -j $(SIGNOFF_CORES) $$config > $(BUILD)/signoff_$$name.log 2>&1 & \
+		pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; \
+	for entry in $$pids; do \
+		wait $${entry%%:*} || status=1; \
+		echo "=== signoff run signoff/$${entry#*:}.toml"; \
+		cat $(BUILD)/signoff_$${entry#*:}.log; \
+	done; \
+	exit $$status
 
 # The committed DAC netlist must be what its generator writes.
 cdac-check:
 	python3 cells/gen_cdac.py | cmp -s - cells/cdac.spice || { echo "cells/cdac.spice differs from cells/gen_cdac.py"; exit 1; }
+
+# ------------------------------------------------------------
+# DAC layout
+# ------------------------------------------------------------
+# Magic runs the layout script with the kit's device generators. It would go on
+# after a Tcl error, so the run counts only when the script printed its size.
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+cdac-gds: $(BUILD)/cdac.gds
+
+$(BUILD)/cdac.gds: cells/cdac_layout.tcl cells/gen_cdac.py
+	mkdir -p $(BUILD)
+	rm -f $@
+	CDAC_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) cells/cdac_layout.tcl < /dev/null > $(BUILD)/cdac_layout.log 2>&1
+	@grep -q '^cdac .* um$$' $(BUILD)/cdac_layout.log && test -f $@ \
+		|| { grep -i error $(BUILD)/cdac_layout.log | head -5; rm -f $@; exit 1; }
+
+# picture of the layout for the documents
+cdac-png: $(BUILD)/cdac.gds
+	$(PYTHON_EXE) scripts/cdac_png.py $< doc/cdac_layout.png
 
 # ------------------------------------------------------------
 # d_cosim library
@@ -75,6 +111,14 @@ gates-test: $(BUILD)/sar_ctrl_gates.spice
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -Psar_ctrl_tb.SLACK=1.0 \
 		-o $(BUILD)/sar_ctrl_gates_tb.vvp $(KIT_MODELS) $(BUILD)/sar_ctrl_gates.v tests/sar_ctrl_tb.sv
 	vvp -n $(BUILD)/sar_ctrl_gates_tb.vvp
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# outside CI. The results are recorded in the design review table.
+CROSSING_BENCHES := switch_ron switch_track decision vcm_settle dac_settling
+CROSSING_CORNERS := ss_cold_plow,ff_lv_cold_plow,ff_lv_cold_phigh,ff_lv_hot_phigh,ff_hv_cold_plow,ff_hv_cold_phigh,ff_hv_hot_phigh,tt_lv,tt_hv
+
+crossings: build
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out $(BUILD)/crossings
 
 cosim-smoke: $(BUILD)/sar_ctrl_cosim.so
 	ngspice -b benches/cosim_smoke.sp | grep -E '^[a-z_]+ = '

@@ -70,6 +70,8 @@ Xln outn 0 0 vdd vdd outn_load sky130_fd_sc_hd__buf_1
 Vunit      unit_top 0  dc 0 ac 1
 Xunit      unit_top 0  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
+* top-plate steps of a few mV need a tight tolerance
+.option reltol=1e-5 vntol=1e-7
 .tran 0.5n 800n
 
 .control
@@ -80,7 +82,8 @@ meas tran bottom_before find v(xfe.xdac.bp0)  at=490n
 meas tran bottom_after  find v(xfe.xdac.bp0)  at=790n
 meas tran other_before  find v(xfe.top_n)     at=490n
 meas tran other_after   find v(xfe.top_n)     at=790n
-let top_step    = top_after - top_before
+* The differential step counts the top_p to top_n coupling twice, as a BSS step sees it.
+let top_step    = (top_after - top_before) - (other_after - other_before)
 let bottom_step = bottom_after - bottom_before
 let alpha       = top_step/(bottom_step*120/256)
 ac lin 1 1meg 1meg

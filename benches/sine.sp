@@ -19,16 +19,23 @@ Vinn       vinn_src 0  sin(0.6 {-peak} {fin})
 
 Xdut vinp vinn vref vcm clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd 0 bisalt
 
-.save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(vinp_src) v(vinn_src) i(Vdd) i(Vref)
+.save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(vinp_src) v(vinn_src) v(vdd) v(vref_src) i(Vdd) i(Vref)
+* tolerance for the floating top plates, checked by a run at half of it
+.option reltol=1e-4
 .tran 5n 70u
-.meas tran supply_avg    avg i(Vdd)  from=10u to=70u
-.meas tran reference_avg avg i(Vref) from=10u to=70u
-.meas tran power_uw      param='-(supply_avg*vdd + reference_avg*vref)*1e6'
 
+* Measures stay inside the control section, because batch mode runs a deck with
+* .meas lines and a run command twice.
 .control
 set wr_singlescale
 set wr_vecnames
 run
+meas tran supply_avg    avg i(Vdd)  from=10u to=70u
+meas tran reference_avg avg i(Vref) from=10u to=70u
+meas tran supply_level    find v(vdd)      at=10u
+meas tran reference_level find v(vref_src) at=10u
+let power_uw = -(supply_avg*supply_level + reference_avg*reference_level)*1e6
+echo "power_uw = $&power_uw"
 let vin_diff = v(vinp_src) - v(vinn_src)
 wrdata trace.txt v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) vin_diff
 .endc

@@ -18,6 +18,8 @@ Vinn       vinn_src 0  0.4
 Xdut vinp vinn vref vcm clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd 0 bisalt
 
 .save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(vinp_src) v(vinn_src) v(vcm)
+* tolerance for the floating top plates, checked by a run at half of it
+.option reltol=1e-4
 .tran 5n 14u
 
 .control

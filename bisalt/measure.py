@@ -133,6 +133,24 @@ def endpoint(inputs, codes):
     }
 
 
+def group_levels(conversions, tolerance=1e-3):
+    """(level, codes) for each run of conversions whose inputs lie within tolerance of each other."""
+    levels = []
+    for level, code in conversions:
+        if levels and abs(level - levels[-1][0]) < tolerance:
+            levels[-1][1].append(code)
+        else:
+            levels.append((level, [code]))
+    return levels
+
+
+def repeat_spread(levels):
+    """Largest difference between two codes of one input level (LSB)."""
+    if not levels or any(len(codes) < 2 for _, codes in levels):
+        raise TraceError("every level needs at least two conversions to show its repeatability")
+    return max(max(codes) - min(codes) for _, codes in levels)
+
+
 # ------------------------------------------------------------
 # wake-up
 # ------------------------------------------------------------

@@ -31,18 +31,15 @@ def track(folder):
 
 
 def static(trace, vdd):
-    levels = []
-    for when, code in measure.codes_at_valid(trace, vdd):
-        level = measure.input_at(trace, when - measure.SAMPLE_TO_VALID)
-        if levels and abs(level - levels[-1][0]) < 1e-3:
-            levels[-1] = (level, code)
-        else:
-            levels.append((level, code))
+    conversions = [(measure.input_at(trace, when - measure.SAMPLE_TO_VALID), code)
+                   for when, code in measure.codes_at_valid(trace, vdd)]
+    levels = measure.group_levels(conversions)
     if len(levels) != 16:
         raise measure.TraceError(f"{len(levels)} input levels were converted, not 16")
-    figures = measure.endpoint(*zip(*levels))
-    figures["first_code"] = levels[0][1]
-    figures["last_code"] = levels[-1][1]
+    figures = measure.endpoint([level for level, _ in levels], [codes[-1] for _, codes in levels])
+    figures["repeat_lsb"] = measure.repeat_spread(levels)
+    figures["first_code"] = levels[0][1][-1]
+    figures["last_code"] = levels[-1][1][-1]
     return figures
 
 

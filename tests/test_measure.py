@@ -85,6 +85,28 @@ def test_endpoint_refuses_bad_input():
 
 
 # ------------------------------------------------------------
+# repeated conversions of one level
+# ------------------------------------------------------------
+
+def test_levels_group_repeated_inputs():
+    levels = measure.group_levels([(-0.5, 300), (-0.5004, 301), (0.25, 620), (0.2502, 620), (0.2499, 622)])
+    assert [level for level, _ in levels] == [-0.5, 0.25]
+    assert [codes for _, codes in levels] == [[300, 301], [620, 620, 622]]
+
+
+def test_repeat_spread_worst_level_in_either_order():
+    assert measure.repeat_spread([(0.0, [10, 13]), (1.0, [40, 41])]) == 3
+    assert measure.repeat_spread([(0.0, [41, 40]), (1.0, [13, 10])]) == 3
+
+
+def test_repeat_spread_needs_two_conversions_a_level():
+    with pytest.raises(measure.TraceError):
+        measure.repeat_spread([(0.0, [10, 11]), (1.0, [40])])
+    with pytest.raises(measure.TraceError):
+        measure.repeat_spread([])
+
+
+# ------------------------------------------------------------
 # wake-up
 # ------------------------------------------------------------
 

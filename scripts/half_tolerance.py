@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------
+# half_tolerance.py  one bench run at half its tolerances
+# ------------------------------------------------------------
+"""Runs a bench of signoff/bisalt.toml with every tolerance of its deck halved.
+
+    python3 scripts/half_tolerance.py BENCH CORNER
+
+The deck is copied to build/half/benches with reltol, abstol, vntol and chgtol
+halved on each option line, beside links to cells/ and benches/include, so its
+relative includes still resolve. A copy of the configuration points the bench
+at that deck, and `signoff sim` prints the figures as usual.
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+HALF = os.path.join(ROOT, "build", "half")
+TOLERANCES = ("reltol", "abstol", "vntol", "chgtol")
+OPTION = re.compile(r"^\s*\.?options?\b", re.IGNORECASE)
+SETTING = re.compile(r"\b(" + "|".join(TOLERANCES) + r")\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
+
+
+def halve(text):
+    """The deck with every tolerance setting halved, and how many were found."""
+    found = 0
+    lines = []
+    for line in text.splitlines(keepends=True):
+        if OPTION.match(line):
+            line, count = SETTING.subn(lambda match: f"{match.group(1)}={float(match.group(2)) / 2:g}", line)
+            found += count
+        lines.append(line)
+    return "".join(lines), found
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    bench, corner = argv[1], argv[2]
+    config_path = os.path.join(ROOT, "signoff", "bisalt.toml")
+    config = open(config_path).read()
+    deck_line = re.search(r'^name\s*=\s*"' + re.escape(bench) + r'"\s*\ndeck\s*=\s*"([^"]+)"', config, re.M)
+    if not deck_line:
+        print(f"no deck bench named {bench} in {config_path}", file=sys.stderr)
+        return 2
+    deck = deck_line.group(1)
+
+    text, found = halve(open(os.path.join(ROOT, deck)).read())
+    if not found:
+        print(f"{deck} sets no tolerance, so there is nothing to halve", file=sys.stderr)
+        return 1
+
+    # links keep the deck's relative includes
+    benches = os.path.join(HALF, "benches")
+    os.makedirs(benches, exist_ok=True)
+    for link, target in ((os.path.join(HALF, "cells"), os.path.join(ROOT, "cells")),
+                         (os.path.join(benches, "include"), os.path.join(ROOT, "benches", "include"))):
+        if not os.path.islink(link):
+            os.symlink(target, link)
+    half_deck = os.path.join(benches, os.path.basename(deck))
+    with open(half_deck, "w") as handle:
+        handle.write(text)
+
+    half_config = os.path.join(HALF, f"{bench}.toml")
+    with open(half_config, "w") as handle:
+        handle.write(config.replace(f'deck    = "{deck}"', f'deck    = "{os.path.relpath(half_deck, ROOT)}"')
+                     .replace(f'deck = "{deck}"', f'deck = "{os.path.relpath(half_deck, ROOT)}"'))
+
+    out = os.path.join(HALF, f"out_{bench}_{corner}")
+    return subprocess.call(["signoff", "sim", os.path.relpath(half_config, ROOT), bench,
+                            "--corner", corner, "--out", os.path.relpath(out, ROOT)], cwd=ROOT)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

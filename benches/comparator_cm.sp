@@ -33,6 +33,9 @@ cwn   outn 0 2f $ estimated wire to the logic's input cell
 
 .ic v(top_p)={cm+vd/2} v(top_n)={cm-vd/2} v(outp)={start>0 ? 0 : vdd} v(outn)={start>0 ? vdd : 0}
 
+* tolerance for the bisection's 12 uV steps on floating plates, checked by a run at half of it
+.option reltol=1e-5 vntol=1e-7 abstol=1e-13
+
 .control
 save v(clkc) v(bufp) v(bufn) v(vdd)
 set results = ( )
@@ -44,10 +47,11 @@ foreach level 0.56 0.60 0.73 0.88
 * ------------------------------------------------------------
 * Offset by bisection
 * ------------------------------------------------------------
-* Twelve halvings of a 60 mV window leave 15 uV. The decision is read at 40 ns, near the end of the high phase.
-  set low = -30m
-  set high = 30m
-  repeat 12
+* Fourteen halvings of a 200 mV window leave 12 uV. The window spans about seven sigma of the
+* offset under mismatch. The decision is read at 40 ns, near the end of the high phase.
+  set low = -100m
+  set high = 100m
+  repeat 14
     let middle = ($low + $high)/2
     set middle = "$&middle"
     alterparam vd = $middle
@@ -71,7 +75,7 @@ foreach level 0.56 0.60 0.73 0.88
     end
   end
   let found = ($low + $high)/2
-  if (found lt -29m) | (found gt 29m)
+  if (found lt -99m) | (found gt 99m)
     echo "error: offset outside the search window at common mode $level"
     quit 1
   end
@@ -126,7 +130,9 @@ echo "offset_073_mv = $results[6]"
 echo "delay_088_ns = $results[7]"
 echo "offset_088_mv = $results[8]"
 let shift = $results[8] - $results[4]
+let shift_abs = abs(shift)
 echo "offset_shift_mv = $&shift"
+echo "offset_shift_abs_mv = $&shift_abs"
 .endc
 
 .end

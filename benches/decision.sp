@@ -52,6 +52,9 @@ xd clock supd vdd pd nd bpd bnd decision_fixture
 .ic v(pc)={0.88+vd_big/2} v(nc)={0.88-vd_big/2} v(xc.outp)=0     v(xc.outn)={vdd}
 .ic v(pd)={0.88-vd_big/2} v(nd)={0.88+vd_big/2} v(xd.outp)={vdd} v(xd.outn)=0
 
+* tolerance for the 1.17 mV input on floating plates, checked by a run at half of it
+.option reltol=1e-5 vntol=1e-7 abstol=1e-13
+
 .control
 save v(xa.clkc) v(xb.clkc) v(xc.clkc) v(xd.clkc) v(bpa) v(bna) v(bpb) v(bnb) v(bpc) v(bnc) v(bpd) v(bnd)
 + v(pa) v(na) v(pb) v(nb) i(vsa) i(vsb) v(vdd)

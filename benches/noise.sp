@@ -41,6 +41,16 @@ xcn3  0 tn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcn4  0 tn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 .ic v(tp)={0.6+vd_tran/2} v(tn)={0.6-vd_tran/2}
 
+* The plates get a DC path only so that the held copy's operating point converges directly.
+* Without it ngspice fell back to a transient operating point, which left the held nodes up
+* to 46 mV apart at tighter tolerances. Through 1 TOhm the plates move less than 1 nV in 40 ns.
+vtcm  tcm 0 0.6
+rtp   tp tcm 1T
+rtn   tn tcm 1T
+
+* tolerance for the 0.234 mV input of the gain measure, checked by a run at half of it
+.option reltol=1e-5 vntol=1e-7 abstol=1e-13
+
 * ------------------------------------------------------------
 * Held copy
 * ------------------------------------------------------------
@@ -74,6 +84,7 @@ vrn   rn 0 dc 0.6 ac 1 180
 
 .control
 save v(xtr.dp) v(xtr.dn) v(xtr.xp) v(xtr.xn)
++ @m.xtr.xinp.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xtr.xinn.msky130_fd_pr__pfet_01v8_lvt[gm]
 tran 10p 40n
 
 * ------------------------------------------------------------
@@ -100,6 +111,8 @@ if abs(latch_diff) gt 3m
   echo "error: latch nodes differ by $&latch_diff V at the end of integration"
   quit 1
 end
+let gm_pair = (@m.xtr.xinp.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xtr.xinn.msky130_fd_pr__pfet_01v8_lvt[gm])/2
+meas tran gm_area integ gm_pair from=$&tstart to=$&tend
 let t_int = tend - tstart
 let band = 1/(2*t_int)
 let vmid = vtrip/2
@@ -109,6 +122,7 @@ set vmid_value = "$&vmid"
 set t_int_value = "$&t_int"
 set vtrip_value = "$&vtrip"
 set gain_value = "$&gain"
+set gm_area_value = "$&gm_area"
 
 * ------------------------------------------------------------
 * Balanced point
@@ -129,7 +143,9 @@ if (ip lt 0.1u) | (abs(ip - in) gt 0.01*ip)
   echo "error: pair currents unbalanced or off, $&ip A and $&in A"
   quit 1
 end
+let gm_held = @m.xnz.xinp.msky130_fd_pr__pfet_01v8_lvt[gm]
 set ip_value = "$&ip"
+set gm_held_value = "$&gm_held"
 set tkelvin_value = "$&tkelvin"
 
 * ------------------------------------------------------------
@@ -146,13 +162,20 @@ end
 * ------------------------------------------------------------
 * Hand estimate
 * ------------------------------------------------------------
-* Charge noise of one side over T_int is 2kT*gamma*gm*T_int, with gm*T_int = gain*C and
-* C = I*T_int/vtrip, so the input-referred variance is 4kT*gamma/(gain*C). gamma is 2/3.
+* Over the window each side collects a noise charge of variance 2kT*gamma*integral(gm dt)
+* against a signal charge of vin*integral(gm dt), so the input-referred variance is
+* 4kT*gamma/integral(gm dt), with gamma 2/3. The integral comes from the pair's own gm in
+* the transient copy. The realized gain times c_int is smaller than the integral, because the
+* pair's output conductance and the latch PMOS take part of the differential charge before the
+* window closes. They take the same share of the noise charge, so that loss must not be
+* counted against the signal alone.
 let boltzmann = 1.380649e-23
 let c_int = $ip_value*$t_int_value/$vtrip_value
-let hand_noise_mv = 1e3*sqrt(4*boltzmann*$tkelvin_value*(2/3)/($gain_value*c_int))
+let gm_window = $gm_area_value/$gm_held_value
+let hand_noise_mv = 1e3*sqrt(4*boltzmann*$tkelvin_value*(2/3)/$gm_area_value)
 set hand_value = "$&hand_noise_mv"
 set c_int_value = "$&c_int"
+set gm_window_value = "$&gm_window"
 set noise_value = "$&input_noise_mv"
 
 * ------------------------------------------------------------
@@ -169,12 +192,16 @@ let cin_reset_ff = -1e15*imag(i(vrp))/(2*pi*real(frequency))
 let band_mhz = 1e-6*$band_value
 let t_int_ns = 1e9*$t_int_value
 let c_int_ff = 1e15*$c_int_value
+let gm_window_ns = 1e9*$gm_window_value
+let gm_integral_ff = 1e15*$gm_area_value
 echo "input_noise_mv = $noise_value"
 echo "hand_noise_mv = $hand_value"
 echo "band_mhz = $&band_mhz"
 echo "t_int_ns = $&t_int_ns"
 echo "integration_gain = $gain_value"
 echo "c_int_ff = $&c_int_ff"
+echo "gm_integral_ff = $&gm_integral_ff"
+echo "gm_window_ns = $&gm_window_ns"
 echo "cin_eval_ff = $&cin_eval_ff"
 echo "cin_reset_ff = $&cin_reset_ff"
 .endc

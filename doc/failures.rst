@@ -105,16 +105,56 @@ unless another run is named.
    rst_n and pd with kit cells as the d_cosim top does, as clock tree synthesis
    would; the power bench at tt then reads 1.000 us (0.99995, schematic).
 
-5. Benches
+5. Capacitor DAC layout
+-----------------------
+
+5.1 Generator cells placed off their origin
+   Magic's getcell places a cell by its lower-left corner, so the driver
+   transistors landed 0.8 to 1 um away from their wires and met1 spacing failed.
+   The layout script now places each device about its origin.
+
+5.2 Tap contacts off the guard rings
+   Widths of 1 and 3 um were halved in Tcl integer arithmetic, which put the tap
+   contacts beside the guard rings. They are divided by 2.0.
+
+5.3 Unused gate pads below the met1 minimum area
+   The generator's gate pads that carry no wire failed the met1 area rule. They
+   are lengthened.
+
+5.4 The strap fault was not caught
+   The first planted fault, a 0.95 um met2 strap of c0 under the top-plate trunk
+   inside the dummy ring, added only 0.84 fF from bp0 to top_p (about 0.1 LSB),
+   and met3 cannot run there, 1.34 um being the spacing from a MIM plate. The
+   trunks now leave the ring at its lower edge on 2 um of met4 and carry the
+   top_p and top_n pins there, beside the control inputs. The fault routes c0's
+   strap as met3 under that exit as well, which adds 7.4 fF and is caught at every
+   corner of dac_weights (0.50 to 0.74 LSB against 0.19 to 0.26 LSB clean).
+
+6. Benches
 ----------
 
-5.1 Parameters in control blocks
-   {vdd} is not substituted inside .control, so power figures failed. They are
-   computed by .meas lines in the netlist.
+6.1 Parameters in control blocks
+   {vdd} is not substituted inside .control, so power figures failed. The power
+   bench computes them by .meas lines in the netlist, and the sine bench, which
+   must measure inside its control section (6.4), multiplies by the measured
+   supply and reference node voltages.
 
-5.2 Noise operating point needs ngspice's fallback
+6.2 Noise operating point needs ngspice's fallback
    The held evaluation point of the noise bench does not converge by gmin or
    source stepping, and ngspice finds it by its transient fallback. The bench
    refuses the point unless the held nodes agree within 2 mV, both pair currents
    are on and agree within 1%, so the figure rests on a checked point. This stays
    a caveat of the estimate.
+
+6.3 Whole-circuit decks at the default tolerance
+   static, sine and wakeup set no tolerance and ran at reltol 1e-3. Two
+   conversions of one DC level differed by up to 2 codes at ff_hot_lv, and the
+   static row read 3.67 LSB there against 1.8 LSB at 1e-4. Every whole-circuit
+   deck now sets reltol 1e-4, and a run at 5e-5 gives the same codes (section 3
+   of the design review table). The static bench prints repeat_lsb, the spread of
+   the conversions of one level.
+
+6.4 The sine deck was simulated twice
+   In batch mode a deck with .meas lines and a control section that calls run is
+   simulated by both. sine.sp now measures inside its control section, so it
+   runs once (17.9 minutes at tt and reltol 1e-4 with other runs beside it).

@@ -78,6 +78,21 @@ unless another run is named.
    Nodes held through 1 kH inductors drifted in ngspice's operating point. 1 H
    holds them and is still open across the noise band.
 
+3.5 Noise hand estimate 39% above .noise
+   The estimate took the pair's integrated gm as the realised gain times the
+   integration capacitance, about 57 fF against 106 fF. The pair's output
+   conductance and the latch PMOS take part of the differential charge before the
+   window closes, but they take the same share of the noise charge, so the loss
+   belongs to neither side. The estimate now integrates gm over the transient and
+   gives 0.353 mV against 0.345 mV from .noise at ss_hot.
+
+3.6 Noise operating point fell back silently
+   At reltol 1e-5 the matrix went singular on the copy's floating plates, and
+   ngspice's transient fallback left the held nodes 46 mV apart, which the bench
+   refused. At the default tolerance the same fallback had been taken silently,
+   and the integration capacitance (15.3 fF against 16.0 fF) came from it. The
+   plates now see 1 TOhm to 0.6 V, which moves them by less than 1 nV in 40 ns.
+
 4. Conversion logic
 -------------------
 
@@ -136,17 +151,26 @@ unless another run is named.
 6.1 Parameters in control blocks
    {vdd} is not substituted inside .control, so power figures failed. The power
    bench computes them by .meas lines in the netlist, and the sine bench, which
-   must measure inside its control section (6.4), multiplies by the measured
+   must measure inside its control section (6.5), multiplies by the measured
    supply and reference node voltages.
 
 6.2 Noise operating point needs ngspice's fallback
    The held evaluation point of the noise bench does not converge by gmin or
    source stepping, and ngspice finds it by its transient fallback. The bench
    refuses the point unless the held nodes agree within 2 mV, both pair currents
-   are on and agree within 1%, so the figure rests on a checked point. This stays
-   a caveat of the estimate.
+   are on and agree within 1%, so the figure rests on a checked point. Since the
+   plates were given 1 TOhm to 0.6 V (3.6), the point converges directly, and the
+   check stays.
 
-6.3 Whole-circuit decks at the default tolerance
+6.3 Switch leakage read as DAC settling
+   The settling bench first took each step's settled value 8 cycles after the
+   move. At ff_hot_lv the held plates drift by about 44 uV a cycle through the
+   switches' off leakage, so c8 read 0.147 LSB and c9's step came out 1.90 mV
+   against 2.34 mV. The settled value is now the line through the readings 4 and
+   8 cycles after the move, taken back to the end of the low phase, and the run
+   fails if the reading at 6 cycles bends from that line by more than 0.01 LSB.
+
+6.4 Whole-circuit decks at the default tolerance
    static, sine and wakeup set no tolerance and ran at reltol 1e-3. Two
    conversions of one DC level differed by up to 2 codes at ff_hot_lv, and the
    static row read 3.67 LSB there against 1.8 LSB at 1e-4. Every whole-circuit
@@ -154,7 +178,7 @@ unless another run is named.
    of the design review table). The static bench prints repeat_lsb, the spread of
    the conversions of one level.
 
-6.4 The sine deck was simulated twice
+6.5 The sine deck was simulated twice
    In batch mode a deck with .meas lines and a control section that calls run is
    simulated by both. sine.sp now measures inside its control section, so it
    runs once (17.9 minutes at tt and reltol 1e-4 with other runs beside it).

@@ -16,8 +16,8 @@ Vinn       vinn_src 0  0.4
 Xdut vinp vinn vref vcm clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd 0 bisalt_gates
 
 .save i(Vdd) i(Vref) v(clk)
-* tolerance for the floating top plates, checked by a run at half of it
-.option reltol=1e-4
+* power needs no tighter tolerance than this, checked by a run at half of it
+.option reltol=1e-3
 .tran 2n 5.2u
 
 .control

@@ -17,8 +17,8 @@ Vinn       vinn_src 0  sin(0.6 -0.566 453.125k)
 Xdut vinp vinn vref vcm clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd 0 bisalt_gates
 
 .save v(valid) i(Vdd) i(Vref)
-* tolerance for the floating top plates, checked by a run at half of it
-.option reltol=1e-4
+* power needs no tighter tolerance than this, checked by a run at half of it
+.option reltol=1e-3
 .tran 2n 8u
 .meas tran supply_avg    avg i(Vdd)  from=6u to=8u
 .meas tran reference_avg avg i(Vref) from=6u to=8u

@@ -39,8 +39,9 @@ Rinn       vinn_src  vinn  100
 * ------------------------------------------------------------
 Vsample    sample_src  0  pwl(0 {vdd} {opened} {vdd} {opened+1n} 0)
 Rsample    sample_src  sample  50
-Xsw_drive   sample  0 0 vdd vdd  sw    sky130_fd_sc_hd__buf_4
-Xsw_drive_b sample  0 0 vdd vdd  sw_b  sky130_fd_sc_hd__inv_4
+Xsw_drive_a sample    0 0 vdd vdd  sample_b  sky130_fd_sc_hd__inv_2
+Xsw_drive   sample_b  0 0 vdd vdd  sw        sky130_fd_sc_hd__inv_4
+Xsw_drive_b sw        0 0 vdd vdd  sw_b      sky130_fd_sc_hd__inv_4
 Xswitch_p   vinp top_p sw sw_b vdd 0  sample_switch
 Xswitch_n   vinn top_n sw sw_b vdd 0  sample_switch
 

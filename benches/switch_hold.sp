@@ -107,7 +107,7 @@ cp_low     top_low   0  {cp_rest}
 cp_high    top_high  0  {cp_rest}
 cp_move    top_move  0  {cp_rest}
 
-.option reltol=1e-5 vntol=1e-7
+.option reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 .control
 save top_low top_high top_move in_move

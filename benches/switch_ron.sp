@@ -57,6 +57,8 @@ xhold4   vin_off  hold4  off_sw  off_swb  vdd 0  sample_switch
 vunit    unit_top  0  dc 0 ac 1
 xunit    unit_top  0  sky130_fd_pr__cap_mim_m3_1  w=2 l=2
 
+.option reltol=1e-5 vntol=1e-7 abstol=1e-13
+
 .control
 ac lin 1 1meg 1meg
 let cp_switch = -imag(i(vout_off))/(2*pi*1e6)

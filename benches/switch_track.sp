@@ -86,7 +86,7 @@ xarrn    topn  0  array256
 cpp      topp  0  {cp_rest}
 cpn      topn  0  {cp_rest}
 
-.option reltol=1e-5 vntol=1e-7
+.option reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 .control
 save topp topn sw

@@ -7,12 +7,16 @@
 .subckt bisalt_core vinp vinn vref vcm outp outn cp0 cp1 cp2 cp3 cp4 cp5 cp6 cp7 cp8 cp9 cn0 cn1 cn2 cn3 cn4 cn5 cn6 cn7 cn8 cn9 sample clkc vcm_en vdd vss
 
 * sampling switches
-Xsw_drive   sample   vss vss vdd vdd sw        sky130_fd_sc_hd__buf_4
-Xsw_drive_b sample   vss vss vdd vdd sw_b      sky130_fd_sc_hd__inv_4
+* sw_b is taken from sw, as in the switch benches, so the NMOS always opens
+* before the PMOS. Driven side by side, the PMOS opened first and the held
+* sample bowed more at the fast corners.
+Xsw_drive_a sample   vss vss vdd vdd sample_b  sky130_fd_sc_hd__inv_2
+Xsw_drive   sample_b vss vss vdd vdd sw        sky130_fd_sc_hd__inv_4
+Xsw_drive_b sw       vss vss vdd vdd sw_b      sky130_fd_sc_hd__inv_4
 Xswitch_p   vinp top_p sw sw_b vdd vss sample_switch
 Xswitch_n   vinn top_n sw sw_b vdd vss sample_switch
-CWSW        sw   vss  8f  $ estimated route to both switches and their dummies
-CWSWB       sw_b vss  8f  $ estimated route to both switches and their dummies
+CWSW        sw   vss  8f  $ estimated route to both switches
+CWSWB       sw_b vss  8f  $ estimated route to both switches
 
 * DAC control buffers
 Xctl_p0     cp0      vss vss vdd vdd dcp0      sky130_fd_sc_hd__buf_1

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------
-* sample_switch.spice  LVT top-plate transmission gate, switched bodies
+* sample_switch.spice  top-plate transmission gate, switched bodies
 * ------------------------------------------------------------
 *
 * The NMOS sits in its own p-well (bn) over deep n-well, the PMOS in its own
@@ -12,17 +12,26 @@
 * ------------------------------------------------------------
 * Main transmission gate
 * ------------------------------------------------------------
-* Drains face vout on the shared inner stripes to keep vout's junction small.
-* There are no charge-injection dummies. A dummy is on while the switch holds,
-* and its channel made the load on vout swing from 23 to 70 fF with the held
-* voltage. Injection is common to both sides and nearly linear in vin.
+* Drains sit on the shared inner stripes, on the vout side, to keep vout's
+* junction small. There are no charge-injection dummies. A dummy is on while the
+* switch holds, and its channel made the load on vout swing from 23 to 70 fF with
+* the held voltage. Injection is common to both sides and nearly linear in vin.
+*
+* The PMOS has a channel only above its threshold, which lies inside the swing,
+* so its channel charge bows the held sample. The PMOS is therefore kept small and
+* the NMOS leg carries the swing up to its cut-off. The PMOS stays LVT, because a
+* standard-Vt one (|Vt| near 0.9 V at ss_cold) leaves 0.85 to 0.95 V at ss_cold
+* with neither device well on.
 
-* lower end of vin and the mid range, doubled with xmp to halve tau variation
-xmn      vout  sw    vin  bn   sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.15 nf=2
-+        ad=1.16  as=2.32  pd=8.58  ps=17.16
-* upper end of vin, tau variation 0.66 ns at ss_cold
-xmp      vout  sw_b  vin  bp   sky130_fd_pr__pfet_01v8_lvt  w=56 l=0.35 nf=8
-+        ad=8.12  as=10.15 pd=58.32 ps=72.9
+* lower part of vin, wide to conduct close to its cut-off at 1.5 V
+xmn      nd    sw    vin  bn   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=4
++        ad=2.9   as=4.35  pd=21.16 ps=31.74
+* about 550 Ohm in the NMOS leg, which flattens tau over vin (1.1 ns of variation
+* at ss_cold, 2.5 ns without it) and halves the held-sample bow at the fast corners
+xrn      nd    vout  vss       sky130_fd_pr__res_high_po_1p41 l=1.2
+* upper part of vin, as small as tau at ss_cold allows, bow about 0.25 LSB at ff_hot_lv
+xmp      vout  sw_b  vin  bp   sky130_fd_pr__pfet_01v8_lvt  w=14 l=0.35 nf=2
++        ad=2.03  as=4.06  pd=14.58 ps=29.16
 
 * ------------------------------------------------------------
 * P-well switching
@@ -60,7 +69,7 @@ xbp_off  bp    sw    vdd  vdd  sky130_fd_pr__pfet_01v8      w=1  l=0.15 nf=1
 
 * strap from the gate drains to the array top plate, 10 um of met2
 cw_vout  vout  vss  1f
-* gate lines of the main devices and dummies, 15 um each
+* gate lines of the main devices, 15 um each
 cw_sw    sw    vss  2f
 cw_sw_b  sw_b  vss  2f
 

@@ -57,6 +57,34 @@ unless another run is named.
    track SNDR of 59.7 dB at ss_cold. Both widths were doubled, which gives
    0.66 ns and 63.5 dB, with the load on vout still at 19.3 to 23.4 fF.
 
+2.7 Held-sample bow of the wide LVT PMOS
+   The 56/0.35 um LVT PMOS carried about 165 fF of gate, whose channel charge
+   reaches vout only above its threshold, inside the swing. The switches alone
+   gave 52.1 dB SFDR at ff_hot_lv, and the whole circuit read 1.8 LSB on the
+   static row there. The PMOS is now 14 um, a quarter of its width, so the SFDR is
+   at least 67.3 dB at every corner (section 3 of the design review table).
+
+2.8 Standard-Vt PMOS left a gap in the swing
+   A pfet_01v8 at 0.15 um has 5.4 times less channel charge per conductance, but
+   its threshold is near 0.92 V at ss_cold, while the LVT NMOS cuts off near
+   0.85 V at 1.5 V. With 24 um it gave 50.4 dB and a tau variation of 7.7 ns at
+   ss_cold. Closing the gap took more gate area than the first cut, so the PMOS
+   stays LVT.
+
+2.9 Small PMOS alone raised the tau variation
+   The 14 um PMOS with the 8 um NMOS gave a tau variation of 2.7 ns at ss_cold
+   (limit 1.5 ns). The NMOS is now 20 um with about 550 Ohm of res_high_po in its
+   leg, which flattens tau over vin (1.08 ns at ss_cold) and halves the bow at the
+   fast corners. At about 700 Ohm the variation reached 1.56 ns at ff, 1.98 V and
+   cap-high, where the resistor sets the lower part of the swing, so it is 1.2 um
+   long.
+
+2.10 Core drivers opened the PMOS first
+   In the core, buf_4 and inv_4 drove sw and sw_b from sample side by side, and
+   the inverter opened the PMOS one stage before the NMOS. That gave a bow of
+   0.29 LSB at ff_hot against 0.19 LSB with the benches' chain. The core now
+   takes sw_b from sw through inv_4, as the benches do.
+
 3. Comparator
 -------------
 

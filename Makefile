@@ -23,17 +23,22 @@ build: cosim gates cdac-gds
 test: cdac-check rtl-test
 	python3 -m pytest -q tests
 
-# The configurations run side by side on half of the cores each. Each one's
-# output is printed whole when it ends, and any failure fails the target.
+# The configurations run side by side, and each one's output is printed whole
+# when it ends; any failure fails the target. The drawn DAC's checks take about
+# 10 CPU minutes, so it gets 2 cores and the whole-circuit benches the other 6.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIGNOFF_CORES   := 4
+SIGNOFF_CORES   := 6
+SIGNOFF_CORES_SMALL := 2
+SIGNOFF_SMALL   := cdac
 
 signoff: build
 	@mkdir -p $(BUILD)
 	@pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		signoff run -j $(SIGNOFF_CORES) $$config > $(BUILD)/signoff_$$name.log 2>&1 & \
+		cores=$(SIGNOFF_CORES); \
+		case " $(SIGNOFF_SMALL) " in *" $$name "*) cores=$(SIGNOFF_CORES_SMALL) ;; esac; \
+		signoff run -j $$cores $$config > $(BUILD)/signoff_$$name.log 2>&1 & \
 		pids="$$pids $$!:$$name"; \
 	done; \
 	status=0; \

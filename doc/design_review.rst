@@ -6,12 +6,15 @@
 Design review
 =============
 
-The plan has had two reviews, both made by reading it and calculating, before
-any circuit was simulated. The table below holds every finding, the fix and
-the test or run that covers it. Figures are from the schematic, since no block is
-drawn yet. Each comes from the whole ``signoff run`` of 2026-12-24 on a clean
-clone (the README's results) unless a ``signoff sim`` run at a named corner is
-given. Severity is S (serious) or M (minor).
+The plan had two reviews by reading and calculation before any circuit was
+simulated, and a third that ran the first circuit at its corners and at crossings
+of the specification's ranges. The tables below hold every finding, the fix and
+the test or run that covers it. Figures in sections 1 and 2 are from the
+schematic, from the whole ``signoff run`` of 2026-12-24 on a clean clone. Figures
+in sections 3 to 5 come from the ``signoff sim`` run named beside them, with
+cdac simulated as its capacitance-only extraction and the other blocks as
+schematics, unless the schematic DAC is named. Severity is S (serious) or M
+(minor).
 
 1. First review
 ---------------
@@ -140,3 +143,192 @@ The second review read the plan again and gave two cases. Both held for the plan
      - Switch widths set for a tau variation of 0.66 ns at ss_cold. The model's sine is to run at 29/64 of the sample rate
      - switch_ron (row switch_tau_var, at most 1.5 ns) and switch_track at 29/64 of the sample rate (row track_sndr, at least 58 dB) at ss_cold
      - Fixed for the switch: 63.5 dB; the model row is open
+
+3. Review of the first circuit
+------------------------------
+
+The third review ran the first circuit from a clean clone at the locked corners
+and at crossings of the ranges, and read its codes and netlists. Its findings are
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 4 26 26 14
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - 17
+     - The whole-circuit decks set no tolerance and ran at reltol 1e-3. Conversions of one DC level differed by up to 2 codes at ff_hot_lv, and the static row read 3.67 LSB there against 1.8 LSB at 1e-4
+     - S
+     - Every deck sets its tolerances, each checked by a run at half of them (section 4). The whole-circuit decks run at reltol 1e-4
+     - static prints repeat_lsb, a row of at most 1 LSB at every corner (static_repeat); the half-tolerance runs of section 4
+     - Fixed: repeat 0 LSB at ff_hot_lv, and every code of the static bench equal at 1e-4 and 5e-5 (schematic DAC)
+   * - 18
+     - sine.sp has .meas lines and a control section that calls run, so batch mode simulated it twice
+     - M
+     - Its measures moved into the control section
+     - the sine run's log holds one transient; CI time in the README
+     - Fixed: one simulation, 17.9 minutes at tt beside other runs
+   * - 19
+     - The held sample bows at the fast corners. The 56/0.35 um LVT PMOS's channel charge gave the switches alone 52.1 dB SFDR at ff_hot_lv, and the whole circuit 1.8 LSB on the static row there. Opening the PMOS first, as first proposed, made it worse at 1.5 V
+     - S
+     - PMOS 14/0.35 um, NMOS 20/0.15 um with about 550 Ohm of res_high_po in its leg, core drivers chained so that the NMOS opens first. Tau, its variation, hold droop, Cp and the junction margin still hold
+     - switch_track at every corner (rows track_sndr, track_sfdr); switch_ron, switch_hold and frontend at every corner; static at every corner
+     - Fixed: switches alone at least 67.1 dB SNDR and 67.3 dB SFDR (ff_hot_lv); static 0.8 LSB at ff_hot_lv (``signoff sim signoff/bisalt.toml static --corner ff_hot_lv``)
+   * - 20
+     - A cubic bow is 1.54 times its third harmonic, so the 60 dB that the budget named for the switches is a 0.74 LSB bow
+     - M
+     - Switches alone at least 63 dB SFDR, a bow within 0.5 LSB
+     - project row track_sfdr at every corner
+     - Fixed: 67.3 dB at ff_hot_lv, the worst corner
+   * - 21
+     - track_sndr ran at ss_cold only, as worst at slow and cold, but read 52.1 dB at ff_hot_lv
+     - S
+     - Its corner list is dropped, as are those of switch_tau, switch_tau_var and hold_droop, whose reasons were claims of the same kind
+     - the four rows at every locked corner
+     - Fixed: track 67.1 dB at ff_hot_lv; tau variation 1.08 ns at ss_cold; hold droop 0.075 LSB at ff_hot_lv
+   * - 22
+     - Interleaving the two sides in one array puts about 57 fF between the top-plate straps, which a one-sided step sees twice; the front-end bench took alpha from one plate and counted it once
+     - S
+     - Each side is its own common-centroid array, the two mirrored about one grounded met4 line inside a ring of grounded dummies. Alpha and Cp come from the differential step
+     - frontend_cp on the extraction at every corner; dac_weights
+     - Fixed: no top_p to top_n coupling in the extraction; Cp 48.1 to 51.9 fF
+   * - 23
+     - Planted faults rerun their row at every corner with a share of the cores, and the two configurations ran one after the other
+     - M
+     - Each fault aims at a short row (hold_droop, dac_weights); the configurations run side by side
+     - CI time in the README
+     - Run: see the README
+   * - 24
+     - The noise bench printed a hand estimate of 0.479 mV beside the .noise figure of 0.345 mV at ss_hot, and nothing said which holds
+     - M
+     - The estimate took the integrated gm as the realised gain times the integration capacitance, which charges a loss common to signal and noise to the signal alone. It now integrates gm over the transient. The .noise figure is the one judged
+     - noise bench
+     - Fixed: 0.353 mV by hand against 0.345 mV from .noise at ss_hot
+   * - 25
+     - The static row was met with 0.2 LSB of margin at ff_hot_lv, and the drawn DAC and mismatch were still to come
+     - S
+     - Fixed by 19. The circuit's own error is aimed at 1 LSB or less at every corner, which the 16-point measure's quantisation of up to 1 LSB sits on
+     - static at every corner; static_mismatch with three kit draws at tt
+     - Fixed: 0.8 LSB at ff_hot_lv, with three mismatch draws at ff_hot_lv reading up to 0.87 LSB
+   * - 26
+     - The comparator's offset spreads with a sigma of 13.9 mV over ten kit draws at ss_cold, about 18 LSB at 3 sigma, while its change from 0.6 V to 0.88 V spreads by 0.71 mV. Only the change must fit the redundancy
+     - M
+     - The change is held within 5 LSB (11.7 mV) at every sample, the offset's sigma is printed, and the datasheet is to state the offset
+     - comparator_cm with 10 samples at ss_cold (rows offset_shift, offset_shift_3sigma, offset_sigma)
+     - Run: largest change 1.43 mV, sigma 0.71 mV; offset sigma 13.9 mV (``--samples 10``)
+   * - 27
+     - No bench showed that c0 settles within 4 units and later steps within 0.25 LSB in the 31 ns low phase (finding 8)
+     - M
+     - DAC settling bench, with vref through its 50 Ohm and the logic's kit cells as drivers
+     - rows dac_settling_c0 and dac_settling_later at ss_cold and ff_hot_lv
+     - Fixed: 0.0029 units and 0.0078 LSB at ss_cold
+   * - 28
+     - The blocks' benches had not run at the crossings of the ranges
+     - M
+     - Each block's shortest bench at nine crossing corners (section 5)
+     - ``make crossings``
+     - Run: see section 5
+
+4. Tolerance checks
+-------------------
+
+Each deck was run once more with its tolerances halved, by
+``python3 scripts/half_tolerance.py BENCH CORNER`` (reltol, abstol, vntol and
+chgtol halved) or by a copy that also halved the maximum time step, where the
+table says so. No figure moved by more than a tenth of its margin. The table
+below gives each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 16 26 26
+
+   * - Bench
+     - Corner
+     - Tolerance
+     - Figure at the set tolerance
+     - Figure at half of it
+   * - static
+     - ff_hot_lv
+     - reltol 1e-4
+     - 1.8 LSB, repeat 0 (schematic DAC, first-cut switch)
+     - 1.8 LSB, repeat 0, all 33 codes equal
+   * - sine
+     - tt
+     - reltol 1e-4
+     - 58.579 dB SNDR, 60.111 dB SFDR (schematic DAC, first-cut switch)
+     - 58.579 dB, 60.111 dB
+   * - wakeup
+     - ff_hot_lv
+     - reltol 1e-4
+     - 5.0030 us (schematic DAC, first-cut switch)
+     - 5.0029 us
+   * - power
+     - tt
+     - reltol 1e-3
+     - 34.08 uW
+     - 31.34 uW (margin 116 uW)
+   * - pd_current
+     - tt
+     - reltol 1e-3
+     - 15.69 nA
+     - 15.50 nA (margin 184 nA)
+   * - frontend
+     - ff_hot
+     - reltol 1e-5, vntol 1e-7
+     - Cp 21.794 fF (schematic DAC without wiring)
+     - 21.794 fF
+   * - switch_track
+     - ff_hot_lv, ss_cold
+     - reltol 1e-5, vntol 1e-7, abstol 1e-13, step halved
+     - 67.102 / 67.269 dB and 67.610 / 69.432 dB (SNDR / SFDR)
+     - 67.091 / 67.254 dB and 67.610 / 69.428 dB
+   * - switch_ron
+     - ff_hot_lv, ss_cold
+     - reltol 1e-5, vntol 1e-7, abstol 1e-13, step halved
+     - tau 1.2664 / 2.9330 ns, variation 0.2653 / 1.0844 ns
+     - equal
+   * - switch_hold
+     - ff_hot_lv, ss_cold
+     - reltol 1e-5, vntol 1e-7, abstol 1e-13, step halved
+     - droop 0.075342 / 0.000427 LSB, margin 37.535 / 38.800 mV
+     - 0.075256 / 0.000427 LSB, 37.533 / 38.800 mV
+   * - dac_weights
+     - tt, ff_hot
+     - reltol 1e-5, abstol 1e-15, vntol 1e-8, chgtol 1e-18, step halved
+     - 0.218552 / 0.259056 LSB (first-cut switch)
+     - equal to six digits
+   * - dac_settling
+     - ss_cold, ff_hot_lv
+     - reltol 1e-5, vntol 1e-7, abstol 1e-13, step halved
+     - c0 0.000107 / 0.000427 units, later 0.000896 / 0.000853 LSB (schematic DAC); 0.00288 units, 0.00777 LSB at ss_cold
+     - 0.000811 / 0.000299 units, 0.001365 / 0.000427 LSB; 0.00284 units, 0.00772 LSB
+   * - comparator_cm
+     - ss_cold
+     - reltol 1e-5, vntol 1e-7, abstol 1e-13
+     - delays 8.476 to 13.752 ns; shifts -0.0366 and 0.6958 mV in samples 1 and 2
+     - delays within 0.3 ps; shifts -0.0366 and 0.708 mV
+   * - decision
+     - ss_cold
+     - reltol 1e-5, vntol 1e-7, abstol 1e-13
+     - 8.61487 ns, 10.8518 ns at 0.88 V
+     - 8.6148 ns, 10.8518 ns
+   * - noise
+     - ss_hot
+     - reltol 1e-5, vntol 1e-7, abstol 1e-13
+     - 0.34521 mV
+     - 0.345215 mV
+   * - vcm_settle
+     - ss_cold
+     - reltol 1e-5
+     - 5.2722 mV from its settled value at the first sample
+     - 5.2722 mV
+
+The whole-circuit checks ran on the first-cut switch and the schematic DAC,
+before either changed. The numerical error they show is that of the floating
+top plates and the logic's edges, which both circuits share, so the checks were
+not repeated on the final circuit.

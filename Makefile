@@ -119,7 +119,7 @@ gates-test: $(BUILD)/sar_ctrl_gates.spice
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # outside CI. The results are recorded in the design review table.
-CROSSING_BENCHES := switch_ron switch_track decision vcm_settle dac_settling
+CROSSING_BENCHES := switch_ron switch_track switch_hold decision vcm_settle dac_settling
 CROSSING_CORNERS := ss_cold_plow,ff_lv_cold_plow,ff_lv_cold_phigh,ff_lv_hot_phigh,ff_hv_cold_plow,ff_hv_cold_phigh,ff_hv_hot_phigh,tt_lv,tt_hv
 
 crossings: build

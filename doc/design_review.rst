@@ -9,11 +9,11 @@ Design review
 The plan had two reviews by reading and calculation before any circuit was
 simulated, and a third that ran the first circuit at its corners and at crossings
 of the specification's ranges. The tables below hold every finding, the fix and
-the test or run that covers it. Figures in sections 1 and 2 are from the
-schematic, from the whole ``signoff run`` of 2026-12-24 on a clean clone. Figures
-in sections 3 to 5 come from the ``signoff sim`` run named beside them, with
-cdac simulated as its capacitance-only extraction and the other blocks as
-schematics, unless the schematic DAC is named. Severity is S (serious) or M
+the test or run that covers it. Figures come from the whole ``signoff run`` of
+2026-12-25 on a clean clone of commit 2cd26af (the README's results) unless a
+``signoff sim`` run is named, with cdac simulated as its capacitance-only
+extraction and the other blocks as schematics, unless the schematic DAC is
+named. Severity is S (serious) or M
 (minor).
 
 1. First review
@@ -35,20 +35,20 @@ The first review's fourteen findings are listed below with their state.
      - Standard-device sampling gate is off from 0.65 to 1.0 V at ss_cold, so tau is microseconds
      - S
      - LVT transmission gate. The bodies no longer follow vin while holding (see 15)
-     - switch_ron at ss_cold and tt (rows switch_tau, switch_tau_var); static and wakeup at ss_cold
-     - Run: tau at most 1.27 ns at ss_cold, 0.55 ns at tt
+     - switch_ron at every corner (rows switch_tau, switch_tau_var); static and wakeup at ss_cold
+     - Run: tau at most 2.93 ns at ss_cold with the switch of row 19
    * - 2
      - Cp scales the DAC steps but not the input, so the 15/16 points clip near 77 fF at ff_hot
      - S
      - Cp budgeted at 77 fF; switch dummies removed because they made Cp depend on the held voltage
      - frontend bench at every corner (row frontend_cp) prints Cp and alpha; static at ff_hot; sine_tt
-     - Run: Cp 43 fF at tt, 42 fF at ff_hot, 46.5 fF at ss_hot
+     - Run: Cp 48.1 to 51.9 fF on the extracted DAC, from the differential step (row 22)
    * - 3
      - Model and transistor gain must agree within 0.34%; cdac alone misses 10 to 35 fF
      - S
      - Model to take its DAC steps from the extracted cdac loaded by the switch and comparator
      - agreement row
-     - Open: model and drawn cdac not built
+     - Open: cdac is drawn and extracted; the model is not built
    * - 4
      - PMOS StrongARM at d1 (0.88 V common mode, ss_cold) may not resolve
      - S
@@ -60,7 +60,7 @@ The first review's fourteen findings are listed below with their state.
      - S
      - Asynchronous clear of every control register and clock gate, release through a two-stage synchroniser
      - pd_current with clk stopped; logic testbench with pd and rst_n asserted with clk stopped high and low
-     - Run: 13.1 nA at tt; the Icarus reset test row is still open
+     - Run: 15.7 nA at tt; the Icarus reset test row is still open
    * - 6
      - model_mc drew one comparator per sample, so every sample scored 0 or 100%
      - S
@@ -72,19 +72,19 @@ The first review's fourteen findings are listed below with their state.
      - S
      - 2 x 2 um unit, 9.25 fF
      - cdac LVS in the analog configuration
-     - Open: cdac not drawn; the schematic uses 2 x 2 um units
+     - Fixed: the drawn cdac of 2 x 2 um units matches its schematic in LVS
    * - 8
      - c0 settling was given all of d1's redundancy
      - M
      - c0 settles within 4 units, offset change within 5 LSB
      - DAC settling run; comparator_cm bench (offset against common mode)
-     - Partly run: a ``signoff sim`` of comparator_cm at ss_cold gave an offset change of 0.7 mV from 0.6 to 0.88 V in two mismatch draws; no DAC settling bench yet
+     - Run: c0 within 0.0029 units and later steps within 0.0077 LSB at ss_cold (row 27); offset change at most 1.43 mV over ten mismatch draws (row 26)
    * - 9
      - tau of 30 ns leaves 0.65 LSB of a full-scale step
      - M
      - tau at most 25 ns at ss_cold with the cap-high array and Cp
      - switch_ron (row switch_tau)
-     - Run: 1.27 ns
+     - Run: 2.93 ns with the switch of row 19
    * - 10
      - The noise row had no operating point
      - M
@@ -108,13 +108,13 @@ The first review's fourteen findings are listed below with their state.
      - M
      - clk stopped in sleep is an operating condition; the current with clk running is printed
      - pd_current bench prints clock_running_na
-     - Run: 4.5 uA with clk running at tt, 6.6 uA at ff_hot
+     - Run: 4.5 uA with clk running at tt, 6.6 uA at ff_hot (a figure printed beside the row)
    * - 14
      - LVT gates leak more at ff_hot and droop the held plates
      - M
      - Held-plate droop checked at ff_hot and ss_hot
-     - switch_hold (row hold_droop)
-     - Run: 0.043 LSB at ff_hot
+     - switch_hold at every corner (row hold_droop)
+     - Run: 0.075 LSB at ff_hot_lv with the switch of row 19
 
 2. Second review
 ----------------
@@ -136,13 +136,13 @@ The second review read the plan again and gave two cases. Both held for the plan
      - S
      - The wells follow vin only while tracking and go to vdd and vss while the switch is off, NMOS in a p-well over deep n-well
      - switch_hold at ff_hot and ss_hot with 0.04 V and 1.16 V inputs and a falling input (row hold_droop); it prints the smallest reverse bias on vout
-     - Fixed: 0.043 LSB at ff_hot; reverse bias at least 48 mV at ff_hot and 46 mV at ss_hot
+     - Fixed: 0.075 LSB at ff_hot_lv; reverse bias at least 37.0 mV at every corner (row hold_margin) with the switch of row 19
    * - 16
      - A tau that varies over the swing distorts a near-Nyquist sine at ss_cold, and a low-frequency model sine hides it
      - S
      - Switch widths set for a tau variation of 0.66 ns at ss_cold. The model's sine is to run at 29/64 of the sample rate
      - switch_ron (row switch_tau_var, at most 1.5 ns) and switch_track at 29/64 of the sample rate (row track_sndr, at least 58 dB) at ss_cold
-     - Fixed for the switch: 63.5 dB; the model row is open
+     - Fixed for the switch: at least 67.1 dB at every corner with the switch of row 19; the model row is open
 
 3. Review of the first circuit
 ------------------------------
@@ -172,7 +172,7 @@ below.
      - M
      - Its measures moved into the control section
      - the sine run's log holds one transient; CI time in the README
-     - Fixed: one simulation, 17.9 minutes at tt beside other runs
+     - Fixed: one simulation, 13.0 minutes at tt in the clean-clone run
    * - 19
      - The held sample bows at the fast corners. The 56/0.35 um LVT PMOS's channel charge gave the switches alone 52.1 dB SFDR at ff_hot_lv, and the whole circuit 1.8 LSB on the static row there. Opening the PMOS first, as first proposed, made it worse at 1.5 V
      - S
@@ -202,7 +202,7 @@ below.
      - M
      - Each fault aims at a short row (hold_droop, dac_weights); the configurations run side by side
      - CI time in the README
-     - Run: see the README
+     - Run: 19.7 minutes for the whole ``.ci/run``
    * - 24
      - The noise bench printed a hand estimate of 0.479 mV beside the .noise figure of 0.345 mV at ss_hot, and nothing said which holds
      - M
@@ -214,7 +214,7 @@ below.
      - S
      - Fixed by 19. The circuit's own error is aimed at 1 LSB or less at every corner, which the 16-point measure's quantisation of up to 1 LSB sits on
      - static at every corner; static_mismatch with three kit draws at tt
-     - Fixed: 0.8 LSB at ff_hot_lv, with three mismatch draws at ff_hot_lv reading up to 0.87 LSB
+     - Fixed: 0.47 to 0.80 LSB over the five corners, and 0.67 to 0.80 LSB for three mismatch draws at tt
    * - 26
      - The comparator's offset spreads with a sigma of 13.9 mV over ten kit draws at ss_cold, about 18 LSB at 3 sigma, while its change from 0.6 V to 0.88 V spreads by 0.71 mV. Only the change must fit the redundancy
      - M
@@ -257,6 +257,11 @@ below gives each run.
      - reltol 1e-4
      - 1.8 LSB, repeat 0 (schematic DAC, first-cut switch)
      - 1.8 LSB, repeat 0, all 33 codes equal
+   * - static
+     - tt
+     - reltol 1e-4, KLU and bypass
+     - 0.8 LSB, gain 2.1875 %, repeat 0; the plain solver at reltol 1e-4 gave one code of 33 one lower (871) and repeat 1
+     - 0.8 LSB, gain 2.1875 %, repeat 0, all 33 codes equal, against the plain solver at 5e-5; the first 12 us with KLU and bypass at 5e-5 also equal
    * - sine
      - tt
      - reltol 1e-4
@@ -328,7 +333,134 @@ below gives each run.
      - 5.2722 mV from its settled value at the first sample
      - 5.2722 mV
 
-The whole-circuit checks ran on the first-cut switch and the schematic DAC,
-before either changed. The numerical error they show is that of the floating
+The static run at tt with KLU and bypass used the final switch and the
+extracted DAC. The other whole-circuit checks ran on the first-cut switch and
+the schematic DAC, before either changed. The numerical error they show is that of the floating
 top plates and the logic's edges, which both circuits share, so the checks were
 not repeated on the final circuit.
+
+5. Crossings of the ranges
+--------------------------
+
+Each block's shortest bench was run once, outside CI, at the nine corners of
+benches/crossings.toml that the specification's ranges allow beside the five
+locked ones: ss at 1.5 V and 0 C with passives low, ff at 1.5 V and 1.98 V at
+0 C and 85 C with passives high and low, and tt at 1.5 V and 1.98 V. The runs
+were ``signoff sim benches/crossings.toml BENCH --corner CORNER`` for each bench
+and corner, which ``make crossings`` repeats in one command. Every row was met at
+every crossing. The table below gives the figures, all from the schematic blocks
+with the extracted cdac.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 9 10 10 9 9 9 9 10
+
+   * - Corner
+     - tau, ns
+     - tau var., ns
+     - track SNDR, dB
+     - track SFDR, dB
+     - droop, LSB
+     - junction margin, mV
+     - decision, ns (0.5 LSB / 0.88 V)
+     - c0 settle, units / later, LSB
+     - Vcm at first sample, mV from settled
+   * - ss_cold_plow
+     - 1.98
+     - 0.76
+     - 68.4
+     - 70.7
+     - 0.0009
+     - 37.9
+     - 7.27 / 8.97
+     - 0.0011 / 0.0007
+     - 0.20
+   * - ff_lv_cold_plow
+     - 1.27
+     - 0.27
+     - 70.6
+     - 71.5
+     - 0.0009
+     - 37.5
+     - 4.90 / 4.34
+     - 0.0003 / 0.0009
+     - 0.34
+   * - ff_lv_cold_phigh
+     - 2.26
+     - 0.76
+     - 71.1
+     - 73.2
+     - 0.0004
+     - 38.6
+     - 5.73 / 5.20
+     - 0.0003 / 0.0006
+     - 7.11
+   * - ff_lv_hot_phigh
+     - 2.32
+     - 0.71
+     - 68.3
+     - 68.6
+     - 0.051
+     - 38.6
+     - 4.79 / 4.07
+     - 0.0002 / 0.0004
+     - 8.64
+   * - ff_hv_cold_plow
+     - 1.21
+     - 0.52
+     - 75.4
+     - 76.3
+     - 0.0004
+     - 36.9
+     - 2.11 / 1.70
+     - 0.0003 / 0.0013
+     - 0.34
+   * - ff_hv_cold_phigh
+     - 2.24
+     - 1.15
+     - 78.8
+     - 80.5
+     - 0.0004
+     - 38.3
+     - 2.42 / 2.01
+     - 0.0003 / 0.0009
+     - 7.11
+   * - ff_hv_hot_phigh
+     - 2.30
+     - 1.13
+     - 72.8
+     - 72.9
+     - 0.051
+     - 38.4
+     - 2.40 / 2.00
+     - 0.0002 / 0.0009
+     - 8.64
+   * - tt_lv
+     - 1.82
+     - 0.42
+     - 72.4
+     - 75.0
+     - 0.0009
+     - 38.3
+     - 5.97 / 5.77
+     - 0.0003 / 0.0007
+     - 1.87
+   * - tt_hv
+     - 1.69
+     - 0.73
+     - 80.4
+     - 81.1
+     - 0.0009
+     - 37.9
+     - 2.60 / 2.20
+     - 0.0005 / 0.0009
+     - 1.87
+
+The tau variation is largest at ff, 1.98 V, 0 C with passives high (1.15 ns),
+above its 1.08 ns at ss_cold, which is why switch_tau_var now runs at every
+locked corner. The decision bench ran with the first-cut switch, which it does
+not contain. vcm_settle (benches/vcm_settle.sp) has no row: Vcm sets only c9's
+half-unit step, so 8.6 mV at the first sample moves that step by about
+0.015 LSB, and the whole-circuit wakeup row covers the wake-up itself. No block
+missed a row at a crossing, so no crossing corner was added to the sign-off
+configuration.

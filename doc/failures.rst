@@ -206,7 +206,13 @@ unless another run is named.
    of the design review table). The static bench prints repeat_lsb, the spread of
    the conversions of one level.
 
+   With the final switch and the extracted DAC, one static level at tt still
+   converted as 872 and then 871 at reltol 1e-4 with the plain solver, while
+   5e-5 gave 872 twice. The comparator's input before that decision was
+   0.27 mV (0.11 LSB). With KLU and device bypass at 1e-4 every code equals the run at
+   5e-5, and the run is 1.6 times shorter, so the whole-circuit decks use them.
+
 6.5 The sine deck was simulated twice
    In batch mode a deck with .meas lines and a control section that calls run is
    simulated by both. sine.sp now measures inside its control section, so it
-   runs once (17.9 minutes at tt and reltol 1e-4 with other runs beside it).
+   runs once (13.0 minutes at tt in the clean-clone run of 2026-12-25).

@@ -226,7 +226,7 @@ below.
      - M
      - DAC settling bench, with vref through its 50 Ohm and the logic's kit cells as drivers
      - rows dac_settling_c0 and dac_settling_later at ss_cold and ff_hot_lv
-     - Fixed: 0.0029 units and 0.0078 LSB at ss_cold
+     - Fixed: 0.0029 units and 0.0078 LSB at ss_cold; at tt, ss_hot and ff_hot at most 0.0005 units and 0.0013 LSB (``signoff sim signoff/bisalt.toml dac_settling --corner tt,ss_hot,ff_hot``)
    * - 28
      - The blocks' benches had not run at the crossings of the ranges
      - M

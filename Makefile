@@ -25,11 +25,11 @@ test: cdac-check rtl-test
 
 # The configurations run side by side, and each one's output is printed whole
 # when it ends; any failure fails the target. The drawn DAC's checks take about
-# 10 CPU minutes, so it gets 2 cores and the whole-circuit benches the other 6.
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIGNOFF_CORES   := 6
+# 8 CPU minutes, so it gets 2 cores and the whole-circuit benches the other 6.
+SIGNOFF_CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_CORES       := 6
 SIGNOFF_CORES_SMALL := 2
-SIGNOFF_SMALL   := cdac
+SIGNOFF_SMALL       := cdac
 
 signoff: build
 	@mkdir -p $(BUILD)

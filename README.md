@@ -135,7 +135,7 @@ make test        # the DAC generator check, the Icarus logic testbench and the p
 `make signoff`, then prints signoff/pending. `make signoff` runs the two
 configurations side by side: signoff/bisalt.toml (kind models, every row on the
 transistors) on 6 cores and signoff/cdac.toml (kind analog, DRC, LVS and the
-extracted DAC's row) on 2, because the second needs about 10 CPU minutes.
+extracted DAC's row) on 2, because the second needs about 8 CPU minutes.
 
 The project needs the `signoff` command, which judges every row against the
 locked limits in signoff/bisalt.limits.toml and signoff/cdac.limits.toml. Its

@@ -155,7 +155,8 @@ doc/design_review.rst.
 ## 4. Run time
 
 The clean-clone `.ci/run` of section 2 took 19.7 minutes on 8 cores and 118 CPU
-minutes, of which the models configuration's rows took 19.3 minutes and the
+minutes (a second clean-clone run, of commit 3e9badb, gave the same figures in
+20.9 minutes), of which the models configuration's rows took 19.3 minutes and the
 drawn DAC's checks and fault about 4 minutes beside them. The longest single runs
 are the sine bench (70 us of whole circuit, 13.0 minutes), the gate-level power
 bench (11.3 minutes) and the eight static runs (5.9 to 7.0 minutes each). The

@@ -65,9 +65,9 @@ def main(argv):
         handle.write(text)
 
     half_config = os.path.join(HALF, f"{bench}.toml")
+    start, end = deck_line.span(1)
     with open(half_config, "w") as handle:
-        handle.write(config.replace(f'deck    = "{deck}"', f'deck    = "{os.path.relpath(half_deck, ROOT)}"')
-                     .replace(f'deck = "{deck}"', f'deck = "{os.path.relpath(half_deck, ROOT)}"'))
+        handle.write(config[:start] + os.path.relpath(half_deck, ROOT) + config[end:])
 
     out = os.path.join(HALF, f"out_{bench}_{corner}")
     return subprocess.call(["signoff", "sim", os.path.relpath(half_config, ROOT), bench,

@@ -11,9 +11,8 @@ COSIM_RTL  := $(RTL) rtl/sar_ctrl_cosim.sv
 CELL_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY    := $(CELL_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE  := $(CELL_LIB)/spice/sky130_fd_sc_hd.spice
-KIT_MODELS := $(CELL_LIB)/verilog/primitives.v $(CELL_LIB)/verilog/sky130_fd_sc_hd.v
 
-.PHONY: build test signoff crossings cdac-check cdac-gds cdac-png cosim gates rtl-test gates-test cosim-smoke clean
+.PHONY: build test signoff crossings cdac-check cdac-gds cdac-png cosim gates rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
 
 # ------------------------------------------------------------
 # Top-level targets
@@ -25,10 +24,10 @@ test: cdac-check rtl-test
 
 # The configurations run side by side, and each one's output is printed whole
 # when it ends; any failure fails the target. The drawn DAC's checks take about
-# 8 CPU minutes, so it gets 2 cores and the whole-circuit benches the other 6.
+# 8 CPU minutes, so it gets 1 core and the whole-circuit benches the other 7.
 SIGNOFF_CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIGNOFF_CORES       := 6
-SIGNOFF_CORES_SMALL := 2
+SIGNOFF_CORES       := 7
+SIGNOFF_CORES_SMALL := 1
 SIGNOFF_SMALL       := cdac
 
 signoff: build
@@ -70,6 +69,10 @@ $(BUILD)/cdac.gds: cells/cdac_layout.tcl cells/gen_cdac.py
 	@grep -q '^cdac .* um$$' $(BUILD)/cdac_layout.log && test -f $@ \
 		|| { grep -i error $(BUILD)/cdac_layout.log | head -5; rm -f $@; exit 1; }
 
+# datasheet curves from the whole signoff run in build/signoff
+datasheet-plots:
+	PYTHONPATH=. python3 scripts/datasheet_plots.py $(BUILD)/signoff/bisalt doc
+
 # picture of the layout for the documents
 cdac-png: $(BUILD)/cdac.gds
 	$(PYTHON_EXE) scripts/cdac_png.py $< doc/cdac_layout.png
@@ -106,16 +109,17 @@ $(BUILD)/sar_ctrl_gates.spice: $(RTL) scripts/sar_ctrl_synth.tcl scripts/gates_s
 # ------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------
+# The logic bench against the model's vectors, and the reset test on the RTL
+# and the gate netlist
 rtl-test:
-	mkdir -p $(BUILD)
-	iverilog -g2012 -o $(BUILD)/sar_ctrl_tb.vvp $(RTL) tests/sar_ctrl_tb.sv
-	vvp -n $(BUILD)/sar_ctrl_tb.vvp
+	python3 -m bisalt.logic bench --dir $(BUILD)/logic --strict
 
-# Same testbench on the gate netlist with the kit's functional models
+reset-test: $(BUILD)/sar_ctrl_gates.spice
+	python3 -m bisalt.logic reset --dir $(BUILD)/logic_reset --strict
+
+# Same bench on the gate netlist with the kit's functional models
 gates-test: $(BUILD)/sar_ctrl_gates.spice
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -Psar_ctrl_tb.SLACK=1.0 \
-		-o $(BUILD)/sar_ctrl_gates_tb.vvp $(KIT_MODELS) $(BUILD)/sar_ctrl_gates.v tests/sar_ctrl_tb.sv
-	vvp -n $(BUILD)/sar_ctrl_gates_tb.vvp
+	python3 -m bisalt.logic bench --gates --dir $(BUILD)/logic_gates --strict
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # outside CI. The results are recorded in the design review table.

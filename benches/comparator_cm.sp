@@ -82,38 +82,62 @@ foreach level 0.56 0.60 0.73 0.88
   set found = "$&found"
 
 * ------------------------------------------------------------
-* Delay at 0.5 LSB about the offset, both polarities
+* Delay about the offset, both polarities
 * ------------------------------------------------------------
-  set worst = 0
-  foreach sign 1 -1
-    let shifted = $found + $sign*1.17m
-    set shifted = "$&shifted"
-    alterparam vd = $shifted
-    alterparam start = $sign
-    reset
-    tran 10p 41n
-    meas tran vsup find v(vdd) at=5n
-    let half = vsup/2
-    let tc = -1
-    let up = -1
-    let down = -1
-    meas tran tc when v(clkc)=half rise=1
-    if $sign gt 0
-      meas tran up when v(bufp)=half rise=1
-      meas tran down when v(bufn)=half fall=1
-    else
-      meas tran up when v(bufn)=half rise=1
-      meas tran down when v(bufp)=half fall=1
-    end
-    if (tc lt 0) | (up lt tc) | (down lt tc)
-      echo "error: no decision at common mode $level for sign $sign"
-      quit 1
-    end
-    let done = (up + down + abs(up - down))/2 - tc
-    let worst = ($worst + done + abs($worst - done))/2
-    set worst = "$&worst"
+* 0.5 LSB at every common mode. At 0.6 V the model's delay against overdrive
+* also takes 0.05, 4 and 32 LSB.
+  let path_start = abs($level - 0.6) lt 1m
+  if path_start
+    set drives = ( 0.117m 1.17m 9.38m 75m )
+    set overdrives = 1
+  else
+    set drives = ( 1.17m )
+    set overdrives = 0
   end
-  let delay_ns = 1e9*$worst
+  set delays = ( )
+  foreach drive $drives
+    set worst = 0
+    foreach sign 1 -1
+      let shifted = $found + $sign*$drive
+      set shifted = "$&shifted"
+      alterparam vd = $shifted
+      alterparam start = $sign
+      reset
+      tran 10p 41n
+      meas tran vsup find v(vdd) at=5n
+      let half = vsup/2
+      let tc = -1
+      let up = -1
+      let down = -1
+      meas tran tc when v(clkc)=half rise=1
+      if $sign gt 0
+        meas tran up when v(bufp)=half rise=1
+        meas tran down when v(bufn)=half fall=1
+      else
+        meas tran up when v(bufn)=half rise=1
+        meas tran down when v(bufp)=half fall=1
+      end
+      if (tc lt 0) | (up lt tc) | (down lt tc)
+        echo "error: no decision at common mode $level for sign $sign and overdrive $drive"
+        quit 1
+      end
+      let done = (up + down + abs(up - down))/2 - tc
+      let worst = ($worst + done + abs($worst - done))/2
+      set worst = "$&worst"
+    end
+    let drive_delay_ns = 1e9*$worst
+    set delays = ( $delays $&drive_delay_ns )
+  end
+  if $overdrives gt 0
+    echo "delay_060_od0_ns = $delays[1]"
+    echo "delay_060_od1_ns = $delays[2]"
+    echo "delay_060_od2_ns = $delays[3]"
+    echo "delay_060_od3_ns = $delays[4]"
+    set worst = $delays[2]
+  else
+    set worst = $delays[1]
+  end
+  let delay_ns = $worst
   let offset_mv = 1e3*$found
   set results = ( $results $&delay_ns $&offset_mv )
 end

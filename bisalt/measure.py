@@ -152,6 +152,89 @@ def repeat_spread(levels):
 
 
 # ------------------------------------------------------------
+# code records
+# ------------------------------------------------------------
+CODE_HEADER = "# bisalt codes"
+
+
+def write_codes(path, codes, note=""):
+    """One code a line behind a header that gives their count."""
+    codes = [int(code) for code in codes]
+    with open(path, "w") as handle:
+        handle.write(f"{CODE_HEADER} count={len(codes)} {note}".rstrip() + "\n")
+        handle.writelines(f"{code}\n" for code in codes)
+
+
+def read_codes(path):
+    """Codes of a record from write_codes; a short, long or damaged record fails."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise TraceError(f"no code record: {error}") from error
+    if not lines or not lines[0].startswith(CODE_HEADER):
+        raise TraceError(f"{path}: no code record header")
+    fields = dict(word.split("=", 1) for word in lines[0].split() if "=" in word)
+    try:
+        count = int(fields["count"])
+    except (KeyError, ValueError) as error:
+        raise TraceError(f"{path}: the header gives no count") from error
+    codes = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            code = int(line)
+        except ValueError as error:
+            raise TraceError(f"{path}:{number}: not a code: {line!r}") from error
+        if not 0 <= code < 2**BITS:
+            raise TraceError(f"{path}:{number}: code {code} out of range")
+        codes.append(code)
+    if len(codes) != count:
+        raise TraceError(f"{path}: {len(codes)} codes, the header gives {count}")
+    return np.array(codes)
+
+
+# ------------------------------------------------------------
+# linearity of a ramp by code density
+# ------------------------------------------------------------
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise TraceError("no values")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def linearity(codes):
+    """DNL and INL (LSB) of a uniform ramp's codes, INL from the endpoint line.
+
+    The ramp must overrange at both ends, so that codes 0 and 1023 take the
+    excess and the inner codes 1 to 1022 are measured. A code that never
+    appears is missing and has a DNL of -1.
+    """
+    codes = np.asarray(codes, dtype=int)
+    top = 2**BITS - 1
+    counts = np.bincount(codes, minlength=2**BITS).astype(float)
+    if counts[0] == 0 or counts[top] == 0:
+        raise TraceError("the ramp does not reach both end codes")
+    inner = counts[1:top]
+    width = inner.mean()
+    if width < 1:
+        raise TraceError(f"{width:.2f} samples a code are too few")
+    dnl = inner / width - 1
+    edges = np.concatenate([[0.0], np.cumsum(inner)])          # transitions 1 to 1023
+    inl = edges / width - np.arange(edges.size)
+    inl = inl - np.linspace(inl[0], inl[-1], inl.size)
+    return {
+        "dnl": dnl,
+        "inl": inl,
+        "dnl_worst_lsb": worst(dnl),
+        "inl_worst_lsb": worst(inl),
+        "missing_codes": int(np.count_nonzero(inner == 0)),
+    }
+
+
+# ------------------------------------------------------------
 # wake-up
 # ------------------------------------------------------------
 

@@ -47,8 +47,8 @@ The first review's fourteen findings are listed below with their state.
      - Model and transistor gain must agree within 0.34%; cdac alone misses 10 to 35 fF
      - S
      - Model to take its DAC steps from the extracted cdac loaded by the switch and comparator
-     - agreement row
-     - Open: cdac is drawn and extracted; the model is not built
+     - agreement row: the model's DAC steps come from the differential top-plate steps of the extracted cdac in the macro's own front end (benches/model_frontend.sp), and its held sample from the same front end at 13 DC inputs
+     - Run: 0 LSB rms over the 16 DC inputs at tt; model gain error AGREEGAIN_M % against AGREEGAIN_T % on the transistors
    * - 4
      - PMOS StrongARM at d1 (0.88 V common mode, ss_cold) may not resolve
      - S
@@ -59,14 +59,14 @@ The first review's fourteen findings are listed below with their state.
      - pd and rst_n act only through clocked synchronisers, so power-down fails with clk stopped
      - S
      - Asynchronous clear of every control register and clock gate, release through a two-stage synchroniser
-     - pd_current with clk stopped; logic testbench with pd and rst_n asserted with clk stopped high and low
-     - Run: 15.7 nA at tt; the Icarus reset test row is still open
+     - pd_current with clk stopped; logic_bench asserts pd and rst_n in every cycle of a conversion and of the wake-up, clk running and stopped high and low; logic_reset from every state, with deposited register states
+     - Run: 15.7 nA at tt; logic_bench 0 failures, logic_reset 0 unknown output bits on the RTL and the gate netlist
    * - 6
      - model_mc drew one comparator per sample, so every sample scored 0 or 100%
      - S
      - Banks of unit capacitors and comparators in one deck, 1000 model draws of both
-     - model_mc row
-     - Open: not built
+     - model_mc row: benches/mismatch_banks.sp holds 64 units and 8 comparators, each its own instance, and the comparators' offsets are bisected at 0.60 and 0.88 V
+     - Run: yield MCYIELD at ss_cold over three kit draws, with fitted unit sigma, offset sigma and offset change sigma that differ between the draws
    * - 7
      - A 1.5 um MIM unit cannot come out of the kit's generator
      - S
@@ -101,8 +101,8 @@ The first review's fourteen findings are listed below with their state.
      - valid was described both per code change and per conversion
      - M
      - valid pulses once per conversion
-     - logic testbench checks one pulse per 16 cycles
-     - Run in the Icarus testbench; the logic bench row is still open
+     - logic_bench counts valid pulses in every conversion
+     - Run: 0 failures
    * - 13
      - Power-down current holds only with clk stopped
      - M
@@ -142,7 +142,7 @@ The second review read the plan again and gave two cases. Both held for the plan
      - S
      - Switch widths set for a tau variation of 0.66 ns at ss_cold. The model's sine is to run at 29/64 of the sample rate
      - switch_ron (row switch_tau_var, at most 1.5 ns) and switch_track at 29/64 of the sample rate (row track_sndr, at least 58 dB) at ss_cold
-     - Fixed for the switch: at least 67.1 dB at every corner with the switch of row 19; the model row is open
+     - Fixed for the switch: at least 67.1 dB at every corner with the switch of row 19. The model's sine runs 1857 cycles in 4096 samples, the coherent frequency nearest 29/64 of the sample rate: MODELSNDR dB SNDR at ss_cold, and its front end alone gives 68.9 dB SFDR against 69.4 dB for the transistor switches
 
 3. Review of the first circuit
 ------------------------------

@@ -216,3 +216,69 @@ unless another run is named.
    In batch mode a deck with .meas lines and a control section that calls run is
    simulated by both. sine.sp now measures inside its control section, so it
    runs once (13.0 minutes at tt in the clean-clone run of 2026-12-25).
+
+7. Model
+--------
+
+7.1 Near-missing codes counted as missing
+   The first Monte Carlo read each draw from a ramp of 8 inputs a LSB, so a code
+   narrower than 1/8 LSB could get no input. On the first kit draw at ss_cold,
+   17 of 1000 draws showed a missing code at 272 or 752 and the yield read
+   98.3 %. Read again at 128 inputs a LSB, the narrowest of those codes was
+   0.05 LSB wide (DNL -0.95) and none was missing. A draw is now read at 64
+   inputs a LSB, so a code counts as missing only when it is narrower than
+   1/64 LSB, and the same kit draw gives 100 %.
+
+7.2 Ramp short of the end codes
+   The ramp overranged full scale by 4 LSB at each end, and a draw whose offset
+   exceeded that never reached code 0 or 1023, which the linearity code rejects.
+   The ramp now overranges by 4 LSB beyond the largest offset of the draw.
+
+7.3 Mismatch bank too slow
+   A bank of 16 comparators bisected over 14 steps at two common modes took
+   about 25 s a transient, 12 minutes a kit draw. The bank now has 8
+   comparators, starts its clock edge at 3 ns, and bisects 8 steps at each common
+   mode, the second in a 12.8 mV window about the first result, which leaves
+   0.5 mV at 0.60 V and 0.05 mV for the change to 0.88 V in 16 transients
+   (about 50 s at ss_cold).
+
+7.4 Lost control values in ngspice
+   A vector made with let disappears behind the plot of the next tran, so a flag
+   set before the overdrive loop of the common-mode bench was gone inside it,
+   and repeat takes its count when the loop is read, not from a variable set
+   inside the loop. Such flags are now variables, the search state of the banks
+   lives in the constants plot, and every repeat count is a number.
+
+7.5 Held-sample levels on the rails
+   The front-end deck of the model first held its inputs at 0 and 1.2 V. With
+   the kit's mismatch at half the tolerances, the run stopped at the opening of
+   the 1.2 V level with a time step too small on c9's control. The thirteen
+   levels now run from 0.03 to 1.17 V, which still span the sine (0.033 to
+   1.167 V) and the static inputs (0.0375 to 1.1625 V).
+
+8. Logic flow
+-------------
+
+8.1 Clock-gate AND cells without supplies
+   The clock gates' cells were marked dont_touch before the power grid, and
+   global_connect skips such instances (ODB-0383), so the three AND gates ended
+   with VPWR and VGND on no net while the router reported no violation. They are
+   now marked after the grid is built (flow/post_pdn.tcl), and the flow's judge
+   counts supply pins on no net.
+
+8.2 Clock-gate cells blocking placement and the tree
+   A dont_touch latch stopped timing-driven placement from buffering the clear
+   net (RSZ-3006), and CTS could not move the AND gates' clock pins (ODB-0370).
+   The latches are held from the tree onwards, and the AND gates are released for
+   CTS and held again after it.
+
+8.3 Forwarded clkc and the gating checks
+   A generated clock on the clkc port overlapped the gate's clock and stopped the
+   tree builder (CTS-0114), so it is created once the tree exists. With generated
+   clocks on the AND outputs OpenSTA no longer infers gating checks, so each
+   latched enable has its own set_data_check against clk at its AND gate.
+
+8.4 Hold over-repair
+   The flow's two-corner session mixes the generated clocks' latencies and
+   inserted a 1.72 ns delay cell on the sample path, which costs setup slack at
+   the slow corner but no failure. The judge times each corner in its own session.

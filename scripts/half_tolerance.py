@@ -9,7 +9,9 @@
 The deck is copied to build/half/benches with reltol, abstol, vntol and chgtol
 halved on each option line, beside links to cells/ and benches/include, so its
 relative includes still resolve. A copy of the configuration points the bench
-at that deck, and `signoff sim` prints the figures as usual.
+at that deck, and `signoff sim` prints the figures as usual. For a command
+bench every deck of benches/ is copied so, and BISALT_BENCHES points the
+command's deck assembly at the copies.
 """
 import os
 import re
@@ -43,6 +45,9 @@ def main(argv):
     config_path = os.path.join(ROOT, "signoff", "bisalt.toml")
     config = open(config_path).read()
     deck_line = re.search(r'^name\s*=\s*"' + re.escape(bench) + r'"\s*\ndeck\s*=\s*"([^"]+)"', config, re.M)
+    command_line = re.search(r'^name\s*=\s*"' + re.escape(bench) + r'"\s*\ncommand\s*=', config, re.M)
+    if command_line:
+        return command_bench(bench, corner)
     if not deck_line:
         print(f"no deck bench named {bench} in {config_path}", file=sys.stderr)
         return 2
@@ -72,6 +77,25 @@ def main(argv):
     out = os.path.join(HALF, f"out_{bench}_{corner}")
     return subprocess.call(["signoff", "sim", os.path.relpath(half_config, ROOT), bench,
                             "--corner", corner, "--out", os.path.relpath(out, ROOT)], cwd=ROOT)
+
+
+def command_bench(bench, corner):
+    """A command bench with every deck of benches/ halved."""
+    benches = os.path.join(HALF, "command_benches")
+    os.makedirs(benches, exist_ok=True)
+    for link, target in ((os.path.join(HALF, "cells"), os.path.join(ROOT, "cells")),
+                         (os.path.join(benches, "include"), os.path.join(ROOT, "benches", "include"))):
+        if not os.path.islink(link):
+            os.symlink(target, link)
+    for name in sorted(os.listdir(os.path.join(ROOT, "benches"))):
+        if name.endswith(".sp"):
+            text, _ = halve(open(os.path.join(ROOT, "benches", name)).read())
+            with open(os.path.join(benches, name), "w") as handle:
+                handle.write(text)
+    out = os.path.join(HALF, f"out_{bench}_{corner}")
+    environment = dict(os.environ, BISALT_BENCHES=benches)
+    return subprocess.call(["signoff", "sim", "signoff/bisalt.toml", bench, "--corner", corner, "-j", "3",
+                            "--out", os.path.relpath(out, ROOT)], cwd=ROOT, env=environment)
 
 
 if __name__ == "__main__":

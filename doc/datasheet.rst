@@ -1,0 +1,212 @@
+..
+   ------------------------------------------------------------
+   datasheet.rst  bisalt 10-bit SAR ADC macro datasheet
+   ------------------------------------------------------------
+
+bisalt: 10-bit 1 MS/s differential SAR ADC on SKY130
+====================================================
+
+1. Description
+--------------
+
+bisalt is a 10-bit, 1 MS/s differential successive-approximation ADC hard macro
+for sensor readout on SKY130. The input is sampled on the top plates of two
+binary MIM capacitor arrays and converted by bidirectional single-side (BSS)
+switching. The first decision moves the MSB capacitor of the lower side from
+ground to Vref, every later decision moves one capacitor of the higher side from
+Vref to ground, and the LSB capacitor moves to Vcm for one extra decision, so the
+comparator's common mode returns to Vcm. The capacitor c5 repeats c4 and gives
+the redundancy that absorbs the comparator's offset change along the common-mode
+path and the DAC settling. The code is offset binary with the weights 480, 256,
+128, 64, 32, 32, 16, 8, 4, 2 and 1 of the eleven decisions.
+
+The macro runs from one supply of 1.5 to 1.98 V and a 1.2 V reference, takes a
+2.4 Vpp differential input about Vref/2, and draws about 34 uW at 1 MS/s. A
+power-down pin acts at once, also with the clock stopped, and the first code
+after release comes 66 clock cycles later.
+
+2. Block diagram
+----------------
+
+The macro is built from the blocks below.
+
+::
+
+    vinp --[sample_switch]--+-- top_p -----------+
+                            |   cdac (2 x 256 u)  +--[comparator]-- outp/outn --+
+    vinn --[sample_switch]--+-- top_n -----------+        ^ clkc               |
+                                ^ cp[9:0] cn[9:0]  ^ vcm   |                    v
+    vref -----------------------------------[vcm_gen]<-- vcm_en <-------- [sar_ctrl] <-- clk rst_n pd
+                                                                               +--> code[9:0] valid
+
+The blocks are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Block
+     - Design
+   * - sample_switch
+     - LVT transmission gate with switched wells (NMOS 20/0.15 um with about 550 Ohm of res_high_po in its leg, PMOS 14/0.35 um), opened NMOS first
+   * - cdac
+     - 2 x 256 units of cap_mim_m3_1 2 x 2 um, c0 to c9 of 120, 64, 32, 16, 8, 8, 4, 2, 1 and 1 units, inverter drivers on vref, a Vcm gate on c9; drawn, each side its own common-centroid array inside grounded dummies
+   * - comparator
+     - StrongARM latch with a pfet_01v8_lvt input pair on its own n-well and a NAND SR output latch
+   * - vcm_gen
+     - 2 x 150 kOhm res_high_po divider from vref with a series PMOS, off in power-down, and 10 pF of MIM decoupling
+   * - sar_ctrl
+     - synthesised control logic on sky130_fd_sc_hd: BSS sequence, clock-gated decision registers, asynchronous clear with synchronised release, 64-cycle wake-up
+
+The drawn DAC is shown below. It is 128.3 x 102.5 um.
+
+.. image:: cdac_layout.png
+
+3. Pins
+-------
+
+The macro's pins are given in the table below. Digital pins swing between vss
+and vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.5 to 1.98 V, ground
+   * - vref
+     - analog in
+     - 1.2 V reference for the DAC drivers and the Vcm divider
+   * - vinp, vinn
+     - analog in
+     - differential input, 0 to 1.2 V on each pin, common mode Vref/2
+   * - vcm
+     - analog out
+     - Vref/2 for the input driver's common mode, no DC load
+   * - clk
+     - in
+     - 16 MHz conversion clock
+   * - rst_n
+     - in
+     - reset, active low, asynchronous assertion
+   * - pd
+     - in
+     - power-down, active high, asynchronous assertion
+   * - code[9:0]
+     - out
+     - offset binary code, 512 at zero input
+   * - valid
+     - out
+     - high for one clock cycle when a new code is registered, once a conversion
+
+4. Operating conditions
+-----------------------
+
+The macro is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Condition
+     - Value
+     - Note
+   * - Supply vdd
+     - 1.5 to 1.98 V
+     -
+   * - Temperature
+     - 0 to 85 C
+     -
+   * - Reference vref
+     - 1.2 V
+     - from a source of 50 Ohm or less
+   * - Input source impedance
+     - 100 Ohm
+     - each pin, as in every bench
+   * - Clock
+     - 16 MHz, 50 % duty cycle
+     - 1 ns edges
+   * - Clock in power-down
+     - stopped, high or low
+     - pd and rst_n act without a clock edge
+
+The power-down figures are taken with the clock stopped before pd rises, as the
+chip stops it in sleep. With pd high, vcm_en is low, the divider is off, the
+sampling switches are open, the DAC is held at its start state and the
+conversion registers are clock-gated.
+
+5. Timing
+---------
+
+A conversion takes 16 cycles of clk, as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Cycles
+     - Action
+   * - 0 to 3
+     - sample high: the top plates track the input and the bottom plates return to their start state; the switches open on the falling edge in cycle 3
+   * - 4 to 14
+     - decisions d0 to d10: the comparator evaluates while clk is high, the decision is registered and its capacitor moves on the falling edge, and the DAC settles while clk is low
+   * - 15
+     - code registered, valid high for this cycle
+
+The code holds from the rising edge that raises valid until the same edge of the
+next conversion. After pd falls or rst_n rises, two clock edges release vcm_en,
+and the first sample starts 64 cycles later, so the first code is valid about
+66 x 62.5 ns plus one conversion after release (5.07 us at most over the corners).
+
+The control logic goes through the kit's stock OpenROAD flow with the slow
+(ss_100C_1v40) and fast (ff_n40C_1v95) Liberty and a 5 % derate. Its
+constraints are given in flow/constraint.sdc.
+
+6. Specification
+----------------
+
+Each row of the specification is given below with its worst figure over its
+corners, where it occurs and what it was simulated on. The transistor rows
+simulate the capacitance-only extraction of the drawn DAC with the other blocks
+as schematics, which signoff marks "on the schematic" because not every block is
+drawn. The model rows run the Python model of bisalt/model.py with parameters
+from block simulations of the same netlists at the row's corner. The last column
+names the run that made each figure.
+
+.. include:: datasheet_table.rst
+
+The comparator's offset is not corrected and moves the transfer by up to about
+18 LSB at 3 sigma (13.9 mV sigma over ten draws of the kit's mismatch). Only its
+change along the common-mode path must fit the redundancy.
+
+7. Characteristic curves
+------------------------
+
+The curves below are drawn by ``scripts/datasheet_plots.py`` from the same run.
+The static transfer and its error from the endpoint line at each corner, on the
+transistors, are shown first.
+
+.. image:: static_transfer.png
+
+The spectrum of 64 codes of the transistor sine at tt is shown below.
+
+.. image:: sine_spectrum_tt.png
+
+The model's DNL and INL at ss_cold, noise-free, from a ramp of 64 inputs a LSB,
+are shown below.
+
+.. image:: model_linearity.png
+
+The worst INL of each model draw in the Monte Carlo at ss_cold is shown below
+for each of the three draws of the kit's mismatch.
+
+.. image:: model_mc_yield.png
+
+8. Not yet met
+--------------
+
+The stretch row of the model's SFDR is not met. Every other row is met.

@@ -52,83 +52,96 @@ lower edge.
 ## 2. Results
 
 The table below is the specification table of the whole `signoff run` of
-2026-12-25, the run of `.ci/run` on a clean clone of commit 2cd26af. Every
-whole-circuit figure simulates the capacitance-only extraction of the drawn cdac with the other blocks as
-schematics, which signoff labels "on the schematic" because not every block is
-drawn. The block rows say which netlist they simulate. No figure is from the
-model, which is not built yet.
+2026-12-25, the run of `.ci/run` on a clean clone of commit RUNCOMMIT, with every
+row of signoff/bisalt.toml and signoff/cdac.toml. It is written from that run by
+`scripts/datasheet_table.py`, which also writes the datasheet's table. Every
+whole-circuit figure simulates the capacitance-only extraction of the drawn cdac
+with the other blocks as schematics, which signoff labels "on the schematic"
+because not every block is drawn. The model rows run the Python model with
+parameters from block simulations of the same netlists at the row's corner. The
+last column says what each figure was simulated on. The datasheet,
+doc/datasheet.rst, gives the pins, operating conditions, timing and curves.
 
-| Row | Limit | Worst figure | At | All corners | Source |
-|---|---|---|---|---|---|
-| Whole circuit: SNDR of a -0.5 dBFS sine, 64 samples at 1 MS/s, noise-free | at least 55 dB | 60.16 dB (SFDR 67.2 dB) | tt | tt only | extracted cdac, schematic blocks |
-| Whole circuit: 16 DC inputs, largest error from the endpoint line, untrimmed | at most 2 LSB | 0.80 LSB | tt, ff_hot_lv | 0.47 to 0.80 | extracted cdac, schematic blocks |
-| Whole circuit: gain error of the 16 DC inputs, reported | reported | 3.02 % | ff_hot_lv | 1.77 to 3.02 | extracted cdac, schematic blocks |
-| Whole circuit: largest difference between conversions of one DC level | at most 1 LSB | 0 LSB | every corner | 0 | extracted cdac, schematic blocks |
-| Whole circuit with the kit's mismatch, three draws: largest endpoint error | at most 2 LSB | 0.80 LSB | tt | 0.67 to 0.80 | extracted cdac, schematic blocks |
-| Whole circuit: power-down release to a first code within 2 LSB of its settled value | at most 8 us | 5.066 us | ss_cold | 5.003 to 5.066 | extracted cdac, schematic blocks |
-| Whole circuit, gate-level logic: power from supply and Vref at 1 MS/s | at most 150 uW | 33.97 uW | tt | tt only | extracted cdac, schematic blocks |
-| Whole circuit, gate-level logic: power-down current, clk stopped (stretch) | at most 200 nA | 15.69 nA | tt | tt only | extracted cdac, schematic blocks |
-| Whole circuit, gate-level logic: power-down current, clk stopped (stretch) | at most 2000 nA | 1368 nA | ff_hot | ff_hot only | extracted cdac, schematic blocks |
-| Comparator loaded by the logic: decision at 0.5 LSB overdrive | at most 20 ns | 8.61 ns | ss_cold | ss_cold only | schematic |
-| Comparator: 16 LSB decision at the 0.88 V common mode of d1 | at most 25 ns | 10.85 ns | ss_cold | ss_cold only | schematic |
-| Comparator: input-referred noise, an estimate from .noise | at most 0.6 mV | 0.345 mV | ss_hot | ss_hot only | schematic |
-| Comparator, 10 mismatch draws: offset change from 0.6 V to 0.88 V common mode | at most 11.7 mV | 1.43 mV | ss_cold | 0.04 to 1.43; 3 sigma -2.20 to 2.07 | schematic |
-| Comparator, 10 mismatch draws: sigma of the offset at 0.6 V, reported | reported | 13.9 mV | ss_cold | | schematic |
-| Front end: top-plate Cp from the differential step, 4% of C at cap-low | at most 77 fF | 51.9 fF | ss_hot | 48.1 to 51.9 | extracted cdac, schematic switch and comparator |
-| Sampling switch: largest tracking tau over 0 to 1.2 V | at most 25 ns | 2.93 ns | ss_cold | 1.25 to 2.93 | schematic |
-| Sampling switch: variation of tau over 0 to 1.2 V | at most 1.5 ns | 1.08 ns | ss_cold | 0.27 to 1.08 | schematic |
-| Sampling switches alone: SNDR of held samples at 29/64 of the sample rate | at least 58 dB | 67.1 dB | ff_hot_lv | 67.1 to 82.6 | schematic |
-| Sampling switches alone: SFDR of the same samples | at least 63 dB | 67.3 dB | ff_hot_lv | 67.3 to 84.6 | schematic |
-| Sampling switch: droop of a held plate over 750 ns after a 0.54 V step | at most 0.25 LSB | 0.075 LSB | ff_hot_lv | 0.0004 to 0.075 | schematic |
-| Sampling switch: smallest reverse bias of a junction on the held plate | at least 0 V | 37.0 mV | ff_hot | 37.0 to 38.8 mV | schematic |
-| DAC with its loads: c0's error at the end of the 31 ns low phase | at most 4 units | 0.0029 units | ss_cold | ss_cold, ff_hot_lv | extracted cdac, schematic blocks |
-| DAC with its loads: every later step's error at the end of the low phase | at most 0.25 LSB | 0.0077 LSB | ss_cold | ss_cold, ff_hot_lv | extracted cdac, schematic blocks |
-| Extracted DAC alone: largest error of a capacitor's step from its share, gain removed | at most 0.5 LSB | 0.227 LSB | ff_hot | 0.157 to 0.227 (tt, ss_cold, ff_hot) | extracted cdac, schematic switch and comparator |
+<!-- results table, written by scripts/datasheet_table.py -->
+<!-- end of results table -->
 
-The static row has 1.2 LSB of margin at its worst corners (tt and ff_hot_lv).
-Its error is the quantisation of the 16 codes against the endpoint line: the
-codes step by 65 or 66 a level and the error repeats with that fraction, with no
-bow. The switches' SFDR keeps the held-sample bow within about 0.3 LSB at every
-corner.
+The static row has 1.2 LSB of margin at its worst corners. Its error is the
+quantisation of the 16 codes against the endpoint line: the codes step by 65 or
+66 a level and the error repeats with that fraction, with no bow.
 
 The drawn cdac passes the KLayout and Magic DRC decks with no error and matches
-its schematic in LVS (configuration signoff/cdac.toml, SIGNOFF PASS). It is
-128.3 x 102.5 um (13151 um2). Its extraction shows 32 fF from each top plate to
-ground and none between top_p and top_n, which the grounded met4 line between
-the sides shields.
+its schematic in LVS (signoff/cdac.toml). It is 128.3 x 102.5 um (13151 um2).
+Its extraction shows 32 fF from each top plate to ground and none between top_p
+and top_n, which the grounded met4 line between the sides shields.
 
-The comparator's offset itself is not corrected and moves the transfer by up to
-about 18 LSB at 3 sigma (13.9 mV sigma over ten draws). Only its change along
-the common-mode path must fit the redundancy, and that change is at most
-1.43 mV.
+The comparator's offset is not corrected and moves the transfer by up to about
+18 LSB at 3 sigma (13.9 mV sigma over ten draws). Only its change along the
+common-mode path must fit the redundancy.
 
-The noise row is the .noise figure, 0.345 mV. The bench also prints a hand
-estimate, 4kT(2/3) over the pair's gm integrated across the integration window,
-which gives 0.353 mV. An earlier form of the estimate used the realised gain
-times the integration capacitance for the integrated gm (57 fF against 106 fF)
-and read 0.479 mV. That form charged the charge lost to the pair's output
-conductance and the latch PMOS to the signal alone, although the noise charge
-loses the same share. The .noise band is set by the integration time of
-3.05 ns, taken from a 20 mV threshold that the tail node's coupling reaches
-about 0.6 ns before the pair conducts. A band from the 2.46 ns that the pair
-conducts would give about 0.38 mV, still within the limit.
+The noise row is the .noise figure. The bench also prints a hand estimate,
+4kT(2/3) over the pair's gm integrated across the integration window, which
+agrees within 3 %.
 
-The rows of the model, its agreement with the transistors, the logic bench, the
-reset test and the flow are not built yet and stand in signoff/pending with the
-model's tests, the fault that moves a model figure, the logic fault and the
-datasheet. Their two stretch rows (model SFDR and logic area) are printed as not
-measured. The planted faults that are built are caught: the switch wells left on
-vin while holding fail hold_droop (97.8 to 165.9 LSB), and c0's bottom-plate
-strap run under the top-plate trunk fails dac_weights at all three corners
-(0.51 to 0.74 LSB).
+The model's SFDR, a stretch row, is not met (section 3). Every planted fault is
+caught, as the faults section of the run shows: the switch wells left on vin
+while holding fail hold_droop, c0's bottom-plate strap under the top-plate trunk
+fails dac_weights, c5 typed one unit short in the capacitor table fails
+model_sndr, and the redundant weight given to d6 fails logic_bench.
 
-## 3. Use
+## 3. Model
+
+bisalt/model.py is the behavioural model. The top plates track the input
+through a first-order switch whose tau follows the input, and the opening adds
+the held-sample error that the transistors show at DC. The eleven BSS decisions
+then move each capacitor by its own top-plate step, and the comparator decides
+on the plates' difference less its offset at their common mode, with its noise,
+and keeps its last state when its delay at that overdrive runs past the clkc
+high phase. The codes are the weighted sum of the decisions.
+
+Its parameters come from block decks that each model bench runs at its own
+corner through signoff's header and netlist (bisalt/bench.py, bisalt/spice.py),
+so the DAC is the extraction of its layout. The decks are listed below.
+
+| Deck | Gives |
+|---|---|
+| benches/model_frontend.sp | the macro's front end (bisalt_core with its drivers, the extracted cdac, switches and comparator load): the held-sample error at 13 DC inputs and the differential top-plate step of each of the 20 moves |
+| benches/switch_ron.sp | on-resistance against input, with the plate capacitance from the steps giving tau |
+| benches/comparator_cm.sp | offset and 0.5 LSB delay at 0.56, 0.60, 0.73 and 0.88 V, and the delay at 0.05, 0.5, 4 and 32 LSB at 0.60 V |
+| benches/noise.sp | input-referred noise from .noise, an estimate |
+| benches/mismatch_banks.sp | model_mc only: 64 unit capacitors and 8 comparators, each its own instance, for the unit sigma and the offset's spread and change from 0.60 to 0.88 V in one kit draw |
+
+The model bench converts a -0.5 dBFS sine of 1857 cycles in 4096 samples, the
+coherent frequency nearest 29/64 of the sample rate, with comparator noise from
+a fixed seed, and a noise-free ramp of 64 inputs a LSB for DNL and INL. The
+Monte Carlo bench draws every capacitor's units and the comparator's offset line
+1000 times about each kit draw, and judges each draw from a ramp of 64 inputs a
+LSB. The agreement bench runs the static deck on the transistors and the model,
+noise-free, at the same 16 DC inputs. The SNDR, DNL, INL and code record code in
+bisalt/measure.py has its own tests (tests/test_model.py, with records in
+tests/cases written by tests/cases/make_cases.py).
+
+MODELNOTES
+
+## 4. Logic
+
+rtl/sar_ctrl.sv is checked by two Icarus benches and the stock OpenROAD flow.
+
+| Check | What it does |
+|---|---|
+| logic_bench (benches/sar_ctrl_tb.sv, `python3 -m bisalt.logic bench`) | converts 96 held inputs from the model's vector file, across and beyond full scale and near zero, with the model's ideal steps as the comparator, and checks every code and the protocol; pd and rst_n are asserted in every cycle of a conversion and of the wake-up, with clk running and stopped high and low |
+| logic_reset (benches/sar_ctrl_reset_tb.sv, `python3 -m bisalt.logic reset`) | counts X or Z on the outputs after reset or power-down from power-up, from every cycle of wake-up and conversion and from deposited register states, on the RTL and the gate netlist |
+| flow (flow/run.sh) | the stock ORFS flow of sar_ctrl on sky130hd through routing with the slow and fast Liberty and a 5 % derate, then each corner alone in OpenSTA |
+
+FLOWNOTES
+
+
+## 5. Use
 
 On a fresh machine of this project's kind, two commands are needed:
 
 ```
 make signoff     # builds the d_cosim library, the gate netlist and the DAC layout, then runs signoff on every configuration
-make test        # the DAC generator check, the Icarus logic testbench and the pytest tests
+make test        # the DAC generator check, the logic bench on the RTL and the pytest tests
 ```
 
 `.ci/run` installs what it uses and runs `make build`, `make test` and
@@ -150,9 +163,10 @@ doc/design_review.rst.
 | `make crossings` | each block's shortest bench at the nine crossing corners of benches/crossings.toml |
 | `python3 scripts/half_tolerance.py BENCH CORNER` | one bench with every tolerance of its deck halved |
 | `make cdac-png` | the layout picture doc/cdac_layout.png, with $PYTHON_EXE's klayout module |
-| `make gates-test`, `make cosim-smoke` | the logic testbench on the gate netlist, and a short d_cosim run |
+| `make gates-test`, `make reset-test`, `make cosim-smoke` | the logic bench on the gate netlist, the reset test, and a short d_cosim run |
+| `make datasheet-plots`, `python3 scripts/datasheet_table.py LABEL` | the datasheet's curves and the specification tables of the datasheet and this README, from a whole signoff run in build/signoff |
 
-## 4. Run time
+## 6. Run time
 
 The clean-clone `.ci/run` of section 2 took 19.7 minutes on 8 cores and 118 CPU
 minutes (a second clean-clone run, of commit 3e9badb, gave the same figures in

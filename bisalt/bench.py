@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from bisalt import measure, model, spice
+from bisalt import measure, model, post, spice
 
 SEED = 1857
 DRAWS = 1000
@@ -165,12 +165,7 @@ def monte_carlo(folder, parameters, unit_sigma, offset_mean, offset_cov, seed):
 def agreement_bench(folder, vdd):
     parameters, summary = characterise(folder, noise=False)
     spice.simulate("static.sp", folder)
-    trace = measure.read_trace(os.path.join(folder, "trace.txt"))
-    conversions = [(measure.input_at(trace, when - measure.SAMPLE_TO_VALID), code)
-                   for when, code in measure.codes_at_valid(trace, vdd)]
-    levels = measure.group_levels(conversions)
-    if len(levels) != 16:
-        raise measure.TraceError(f"{len(levels)} input levels were converted, not 16")
+    levels = post.static_levels(measure.read_trace(os.path.join(folder, "trace.txt")), vdd)
     differential = np.array([level for level, _ in levels])
     transistor = np.array([codes[-1] for _, codes in levels])
     predicted = model.convert_dc(parameters, model.VCM + differential / 2, model.VCM - differential / 2)
@@ -207,8 +202,7 @@ def main(argv=None):
     except (spice.SpiceError, measure.TraceError, KeyError, OSError, ValueError) as error:
         print(f"{arguments.bench}: {error!r}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.6g}")
+    measure.print_figures(figures)
     return 0
 
 

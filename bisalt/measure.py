@@ -15,6 +15,12 @@ class TraceError(ValueError):
     pass
 
 
+def print_figures(figures):
+    """Figures as signoff reads them, one "name = value" a line."""
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.6g}")
+
+
 # ------------------------------------------------------------
 # trace reading
 # ------------------------------------------------------------

@@ -30,12 +30,18 @@ def track(folder):
     return {"track_sndr_db": figures["sndr_db"], "track_sfdr_db": figures["sfdr_db"]}
 
 
-def static(trace, vdd):
+def static_levels(trace, vdd):
+    """(input, codes) of each of the 16 DC levels of the static deck."""
     conversions = [(measure.input_at(trace, when - measure.SAMPLE_TO_VALID), code)
                    for when, code in measure.codes_at_valid(trace, vdd)]
     levels = measure.group_levels(conversions)
     if len(levels) != 16:
         raise measure.TraceError(f"{len(levels)} input levels were converted, not 16")
+    return levels
+
+
+def static(trace, vdd):
+    levels = static_levels(trace, vdd)
     figures = measure.endpoint([level for level, _ in levels], [codes[-1] for _, codes in levels])
     figures["repeat_lsb"] = measure.repeat_spread(levels)
     figures["first_code"] = levels[0][1][-1]
@@ -65,8 +71,7 @@ def main(argv=None):
     except measure.TraceError as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -16,14 +16,15 @@ switching. The first decision moves the MSB capacitor of the lower side from
 ground to Vref, every later decision moves one capacitor of the higher side from
 Vref to ground, and the LSB capacitor moves to Vcm for one extra decision, so the
 comparator's common mode returns to Vcm. The capacitor c5 repeats c4 and gives
-the redundancy that absorbs the comparator's offset change along the common-mode
-path and the DAC settling. The code is offset binary with the weights 480, 256,
+redundancy to the decisions d0 to d4, whose errors from DAC settling and from the
+comparator's offset change along the common-mode path the later decisions
+correct. The code is offset binary with the weights 480, 256,
 128, 64, 32, 32, 16, 8, 4, 2 and 1 of the eleven decisions.
 
 The macro runs from one supply of 1.5 to 1.98 V and a 1.2 V reference, takes a
 2.4 Vpp differential input about Vref/2, and draws about 34 uW at 1 MS/s. A
 power-down pin acts at once, also with the clock stopped, and the first code
-after release comes 66 clock cycles later.
+after release follows about 5.1 us later.
 
 2. Block diagram
 ----------------
@@ -159,12 +160,39 @@ A conversion takes 16 cycles of clk, as below.
 
 The code holds from the rising edge that raises valid until the same edge of the
 next conversion. After pd falls or rst_n rises, two clock edges release vcm_en,
-and the first sample starts 64 cycles later, so the first code is valid about
-66 x 62.5 ns plus one conversion after release (5.07 us at most over the corners).
+and the first sample starts 64 cycles later, so the first code is registered
+about 66 cycles plus one conversion after release. The transistors settle to
+within 2 LSB by that first code at every corner (5.07 us at most).
 
-The control logic goes through the kit's stock OpenROAD flow with the slow
-(ss_100C_1v40) and fast (ff_n40C_1v95) Liberty and a 5 % derate. Its
-constraints are given in flow/constraint.sdc.
+The control logic is timed after routing at 16 MHz, at ss_100C_1v40 with the
+maximum RC extraction and at ff_n40C_1v95 with the minimum, one corner at a
+time, with a 5 % derate early and late on cell and net delays and a clock
+uncertainty of 0.25 ns for setup and 0.05 ns for hold. Each clock gate's AND
+output carries its own generated clock, and clkc is timed at its pin as a clock
+forwarded to the comparator. The budgets at the macro's inner pins are given
+below (flow/constraint.sdc).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Path
+     - Budget
+   * - outp, outn from the comparator
+     - arrive at most 20 ns after the rising edge of clkc, the decision time of the specification at 0.5 LSB, registered on the falling edge
+   * - cp[9:0], cn[9:0], sample to the core
+     - at the core 25 ns before the next comparator edge, which leaves 6.25 ns after the falling edge, and not changed before the comparator's own edge
+   * - code[9:0], valid, vcm_en
+     - 20 ns for the chip's route and setup, 0.5 ns of hold and skew
+   * - rst_n, pd
+     - asynchronous assertion, release within half a cycle at every register
+
+The DAC budget was checked outside CI by a ``signoff sim`` run at ss_cold of a
+copy of the DAC settling bench whose parameter lead moves every capacitor
+6.25 ns after the falling edge: c0 settled within 0.008 units (limit 4) and the
+later steps within 0.042 LSB (limit 0.25). At 11.25 ns c1 reached 0.176 LSB. The routed logic meets every
+budget with 1.575 ns of setup slack at the slow corner and 0.157 ns of hold
+slack at the fast one.
 
 6. Specification
 ----------------
@@ -209,4 +237,9 @@ for each of the three draws of the kit's mismatch.
 8. Not yet met
 --------------
 
-The stretch row of the model's SFDR is not met. Every other row is met.
+The model's SFDR at ss_cold, a stretch row of at least 70 dB, is 66.1 dB. The
+tracking of the sampling switches limits it: with an ideal tau the noise-free
+model reaches 70.2 dB (parameters of a ``signoff sim`` run of the model bench at
+ss_cold, outside CI), and the transistor switches alone give 69.4 dB SFDR in
+the switch_track bench at that corner. A bootstrapped switch would remove most
+of the variation of tau over the swing. Every binding row is met.

@@ -10,7 +10,8 @@ The plan had two reviews by reading and calculation before any circuit was
 simulated, and a third that ran the first circuit at its corners and at crossings
 of the specification's ranges. The tables below hold every finding, the fix and
 the test or run that covers it. Figures come from the whole ``signoff run`` of
-2026-12-25 on a clean clone of commit 2cd26af (the README's results) unless a
+2026-12-25 on a clean clone of commit 2862d8e (the README's results, with the
+same transistor figures as the earlier run of commit 2cd26af) unless a
 ``signoff sim`` run is named, with cdac simulated as its capacitance-only
 extraction and the other blocks as schematics, unless the schematic DAC is
 named. Severity is S (serious) or M
@@ -48,7 +49,7 @@ The first review's fourteen findings are listed below with their state.
      - S
      - Model to take its DAC steps from the extracted cdac loaded by the switch and comparator
      - agreement row: the model's DAC steps come from the differential top-plate steps of the extracted cdac in the macro's own front end (benches/model_frontend.sp), and its held sample from the same front end at 13 DC inputs
-     - Run: 0 LSB rms over the 16 DC inputs at tt; model gain error AGREEGAIN_M % against AGREEGAIN_T % on the transistors
+     - Run: 0 LSB rms over the 16 DC inputs at tt; model gain error 2.19 %, the same as on the transistors
    * - 4
      - PMOS StrongARM at d1 (0.88 V common mode, ss_cold) may not resolve
      - S
@@ -66,7 +67,7 @@ The first review's fourteen findings are listed below with their state.
      - S
      - Banks of unit capacitors and comparators in one deck, 1000 model draws of both
      - model_mc row: benches/mismatch_banks.sp holds 64 units and 8 comparators, each its own instance, and the comparators' offsets are bisected at 0.60 and 0.88 V
-     - Run: yield MCYIELD at ss_cold over three kit draws, with fitted unit sigma, offset sigma and offset change sigma that differ between the draws
+     - Run: yield 99.7 to 100 % at ss_cold over three kit draws, with fitted unit sigma, offset sigma and offset change sigma that differ between the draws
    * - 7
      - A 1.5 um MIM unit cannot come out of the kit's generator
      - S
@@ -142,7 +143,7 @@ The second review read the plan again and gave two cases. Both held for the plan
      - S
      - Switch widths set for a tau variation of 0.66 ns at ss_cold. The model's sine is to run at 29/64 of the sample rate
      - switch_ron (row switch_tau_var, at most 1.5 ns) and switch_track at 29/64 of the sample rate (row track_sndr, at least 58 dB) at ss_cold
-     - Fixed for the switch: at least 67.1 dB at every corner with the switch of row 19. The model's sine runs 1857 cycles in 4096 samples, the coherent frequency nearest 29/64 of the sample rate: MODELSNDR dB SNDR at ss_cold, and its front end alone gives 68.9 dB SFDR against 69.4 dB for the transistor switches
+     - Fixed for the switch: at least 67.1 dB at every corner with the switch of row 19. The model's sine runs 1857 cycles in 4096 samples, the coherent frequency nearest 29/64 of the sample rate: 58.9 dB SNDR at ss_cold, and its front end alone gives 68.9 dB SFDR against 69.4 dB for the transistor switches
 
 3. Review of the first circuit
 ------------------------------
@@ -332,6 +333,27 @@ below gives each run.
      - reltol 1e-5
      - 5.2722 mV from its settled value at the first sample
      - 5.2722 mV
+   * - model (command)
+     - ss_cold
+     - each deck's own; model_frontend reltol 1e-5, abstol 1e-15, vntol 1e-8, chgtol 1e-18
+     - 58.845 dB SNDR, 66.070 dB SFDR (held-sample levels from 0 to 1.2 V)
+     - 58.845 dB, 66.070 dB
+   * - model_mc (command)
+     - ss_cold, three kit draws
+     - each deck's own; mismatch_banks reltol 1e-5, vntol 1e-7, abstol 1e-13
+     - yield 99.7 to 100 %, INL 99th percentile 0.691 to 0.699 LSB
+     - yield 99.7 to 100 %, 0.688 to 0.699 LSB
+   * - agreement (command)
+     - tt
+     - each deck's own; static reltol 1e-4 with KLU and bypass
+     - 0 LSB rms, gain error 2.1875 % for both (held-sample levels from 0 to 1.2 V)
+     - 0 LSB rms, 2.1875 % for both
+
+A command bench was checked by ``scripts/half_tolerance.py`` with every deck of
+benches/ halved. The model and agreement checks ran before the front-end deck's
+held-sample levels moved in from the rails to 0.03 and 1.17 V, and the Monte
+Carlo check after it, because at half the tolerances the first kit draw stalled
+the front-end deck at its 1.2 V level (see the design failures, section 7.5).
 
 The static run at tt with KLU and bypass used the final switch and the
 extracted DAC. The other whole-circuit checks ran on the first-cut switch and

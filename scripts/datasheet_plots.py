@@ -17,7 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plot
 import numpy as np
 
-from bisalt import measure
+from bisalt import measure, post
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_lv")
 VDD = {"tt": 1.8, "ss_cold": 1.5, "ss_hot": 1.5, "ff_hot": 1.98, "ff_hot_lv": 1.5}
@@ -40,9 +40,7 @@ def static_transfer(run, out):
     figure, (transfer, error) = plot.subplots(1, 2, figsize=(SIZE[0] * 1.5, SIZE[1]))
     for corner in CORNERS:
         trace = measure.read_trace(os.path.join(run_folder(run, "static", corner), "trace.txt"))
-        conversions = [(measure.input_at(trace, when - measure.SAMPLE_TO_VALID), code)
-                       for when, code in measure.codes_at_valid(trace, VDD[corner])]
-        levels = measure.group_levels(conversions)
+        levels = post.static_levels(trace, VDD[corner])
         inputs = np.array([level for level, _ in levels])
         codes = np.array([codes[-1] for _, codes in levels], dtype=float)
         line = codes[0] + (codes[-1] - codes[0]) * (inputs - inputs[0]) / (inputs[-1] - inputs[0])

@@ -105,13 +105,13 @@ def main(argv):
             if least and greatest and least != greatest:
                 figure += f" ({least} to {greatest})"
             bound = f"{limit} {unit if limit != 'no limit' else ''}".rstrip()
-            lines += [f"   * - {about}",
+            lines += [f"   * - {about.replace('|', chr(92) + '|')}",
                       f"     - {bound}",
                       f"     - {figure}",
                       f"     - {where}",
                       f"     - {status}",
                       f"     - {source(names[about])}, {label}"]
-            markdown.append(f"| {about.replace('|', '/')} | {bound} | {figure} | {where} | {status} | "
+            markdown.append(f"| {about.replace('|', chr(92) + '|')} | {bound} | {figure} | {where} | {status} | "
                             f"{source(names[about])} |")
     markdown += ["", README_END]
     with open(os.path.join("doc", "datasheet_table.rst"), "w") as handle:

@@ -37,6 +37,17 @@ def halve(text):
     return "".join(lines), found
 
 
+def deck_folder(name):
+    """A folder for halved decks, with links that keep their relative includes."""
+    benches = os.path.join(HALF, name)
+    os.makedirs(benches, exist_ok=True)
+    for link, target in ((os.path.join(HALF, "cells"), os.path.join(ROOT, "cells")),
+                         (os.path.join(benches, "include"), os.path.join(ROOT, "benches", "include"))):
+        if not os.path.islink(link):
+            os.symlink(target, link)
+    return benches
+
+
 def main(argv):
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
@@ -58,13 +69,7 @@ def main(argv):
         print(f"{deck} sets no tolerance, so there is nothing to halve", file=sys.stderr)
         return 1
 
-    # links keep the deck's relative includes
-    benches = os.path.join(HALF, "benches")
-    os.makedirs(benches, exist_ok=True)
-    for link, target in ((os.path.join(HALF, "cells"), os.path.join(ROOT, "cells")),
-                         (os.path.join(benches, "include"), os.path.join(ROOT, "benches", "include"))):
-        if not os.path.islink(link):
-            os.symlink(target, link)
+    benches = deck_folder("benches")
     half_deck = os.path.join(benches, os.path.basename(deck))
     with open(half_deck, "w") as handle:
         handle.write(text)
@@ -81,12 +86,7 @@ def main(argv):
 
 def command_bench(bench, corner):
     """A command bench with every deck of benches/ halved."""
-    benches = os.path.join(HALF, "command_benches")
-    os.makedirs(benches, exist_ok=True)
-    for link, target in ((os.path.join(HALF, "cells"), os.path.join(ROOT, "cells")),
-                         (os.path.join(benches, "include"), os.path.join(ROOT, "benches", "include"))):
-        if not os.path.islink(link):
-            os.symlink(target, link)
+    benches = deck_folder("command_benches")
     for name in sorted(os.listdir(os.path.join(ROOT, "benches"))):
         if name.endswith(".sp"):
             text, _ = halve(open(os.path.join(ROOT, "benches", name)).read())

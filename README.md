@@ -8,7 +8,7 @@ side, every later capacitor moves once from Vref to ground on the higher side,
 and the LSB capacitor moves to Vcm for one extra decision, so the comparator's
 common mode returns to Vcm. The macro runs from one supply of 1.5 to 1.98 V and a
 1.2 V reference (2.4 Vpp differential full scale), and has a power-down pin with a
-fixed wake-up of 64 clock cycles.
+fixed wake-up of 64 clock cycles. Its datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -52,7 +52,7 @@ lower edge.
 ## 2. Results
 
 The table below is the specification table of the whole `signoff run` of
-2026-12-25, the run of `.ci/run` on a clean clone of commit RUNCOMMIT, with every
+2026-12-25, the run of `.ci/run` on a clean clone of commit 2862d8e, with every
 row of signoff/bisalt.toml and signoff/cdac.toml. It is written from that run by
 `scripts/datasheet_table.py`, which also writes the datasheet's table. Every
 whole-circuit figure simulates the capacitance-only extraction of the drawn cdac
@@ -63,6 +63,45 @@ last column says what each figure was simulated on. The datasheet,
 doc/datasheet.rst, gives the pins, operating conditions, timing and curves.
 
 <!-- results table, written by scripts/datasheet_table.py -->
+
+| Row | Limit | Figure | Worst at | Status | Source |
+|---|---|---|---|---|---|
+| Transistors, whole circuit: SNDR of a -0.5 dBFS sine, 64 samples at 1 MS/s, noise-free transient | at least 55 dB | 60.159 dB | tt | met on the schematic | extracted DAC, schematic blocks |
+| Transistors, extracted DAC: 16 DC inputs across full scale, largest error from the endpoint line, untrimmed | at most 2 LSB | 0.8 LSB (0.46667 to 0.8) | tt | met on the schematic | extracted DAC, schematic blocks |
+| Transistors, extracted DAC: gain error of the 16 DC inputs, reported | no limit | 2.1875 % (1.7708 to 3.0208) | tt | measured on the schematic (stretch) | extracted DAC, schematic blocks |
+| Transistors: power-down release to the first code within 2 LSB of its settled value | at most 8 us | 5.0657 us (5.003 to 5.0657) | ss_cold | met on the schematic | extracted DAC, schematic blocks |
+| Transistors: total power from supply and Vref at 1 MS/s | at most 150 uW | 33.971 uW | tt | met on the schematic | extracted DAC, schematic blocks |
+| Transistors: power-down current from supply and Vref | at most 200 nA | 15.693 nA | tt | met on the schematic (stretch) | extracted DAC, schematic blocks |
+| Transistors: power-down current from supply and Vref | at most 2000 nA | 1367.9 nA | ff_hot | met on the schematic (stretch) | extracted DAC, schematic blocks |
+| Transistors, schematic comparator loaded by the logic: decision time at 0.5 LSB overdrive | at most 20 ns | 8.6149 ns | ss_cold | met on the schematic | schematic |
+| Transistors, comparator: input-referred noise, an estimate from .noise | at most 0.6 mV | 0.34521 mV | ss_hot | met on the schematic | schematic |
+| Model: SNDR of a -0.5 dBFS sine | at least 55 dB | 58.879 dB | ss_cold | met on the schematic | model, from the extracted DAC and schematic blocks |
+| Model: SFDR of a -0.5 dBFS sine | at least 70 dB | 66.081 dB | ss_cold | missed on the schematic (stretch) | model, from the extracted DAC and schematic blocks |
+| Model Monte Carlo: share of 1000 draws with no missing code and \|INL\| at most 1 LSB, offset excluded | at least 99 % | 99.7 % (99.7 to 100) | ss_cold sample 2 | met on the schematic | model, from the extracted DAC and schematic blocks |
+| Model run noise-free against the transistor DC-input codes | at most 1 LSB | 0 LSB | tt | met on the schematic | model and extracted DAC, schematic blocks |
+| Self-checking bench of the control logic against the model | at most 0 | 0 | tt | met | RTL and model |
+| Reset test in Icarus: outputs that stay unknown after reset | at most 0 | 0 | tt | met | RTL and gate netlist |
+| Stock OpenROAD flow: routing, DRC and antenna violations | at most 0 | 0 | tt | met | routed logic layout |
+| Stock OpenROAD flow: worst setup slack over the slow and fast corners with a 5% derate | at least 0 ns | 1.575 ns | tt | met | routed logic layout |
+| Stock OpenROAD flow: worst hold slack over the slow and fast corners with a 5% derate | at least 0 ns | 0.157 ns | tt | met | routed logic layout |
+| Control logic core area after the flow, reported | no limit | 4324.1 um2 | tt | measured (stretch) | routed logic layout |
+| Front end with the extracted DAC: top-plate parasitic Cp from the differential step, 4% of C at cap-low | at most 77 fF | 51.889 fF (48.061 to 51.889) | ss_hot | met on the schematic | extracted DAC, schematic switch and comparator |
+| Sampling switch: largest tracking tau over 0 to 1.2 V with the array, Cp and the 100 Ohm source | at most 25 ns | 2.933 ns (1.2512 to 2.933) | ss_cold | met on the schematic | schematic |
+| Sampling switch: variation of tau over 0 to 1.2 V, the source of tracking distortion | at most 1.5 ns | 1.0844 ns (0.2653 to 1.0844) | ss_cold | met on the schematic | schematic |
+| Sampling switches alone: SNDR of the held samples of a -0.5 dBFS sine at 29/64 of the sample rate | at least 58 dB | 67.102 dB (67.102 to 82.552) | ff_hot_lv | met on the schematic | schematic |
+| Sampling switches alone: SFDR of the same held samples, so that their cubic bow stays within 0.5 LSB | at least 63 dB | 67.269 dB (67.269 to 84.57) | ff_hot_lv | met on the schematic | schematic |
+| Sampling switch: droop of a held top plate over 750 ns after a 0.54 V DAC step | at most 0.25 LSB | 0.075342 LSB (0.00042735 to 0.075342) | ff_hot_lv | met on the schematic | schematic |
+| Sampling switch: smallest reverse bias of a junction on the held top plate, so none conducts | at least 0 V | 0.036952 V (0.036952 to 0.0388) | ff_hot | met on the schematic | schematic |
+| Comparator: 16 LSB decision at the 0.88 V common mode of d1, within the 31 ns high phase less the bridge delays | at most 25 ns | 10.852 ns | ss_cold | met on the schematic | schematic |
+| Whole circuit: largest difference between conversions of one DC level, numerical error or memory | at most 1 LSB | 0 LSB | tt | met on the schematic | extracted DAC, schematic blocks |
+| Whole circuit with the kit's mismatch: largest error from the endpoint line of the 16 DC inputs | at most 2 LSB | 0.8 LSB (0.66667 to 0.8) | tt sample 2 | met on the schematic | extracted DAC, schematic blocks |
+| DAC with its loads: c0's step within the 31 ns low phase, error at its end | at most 4 units | 0.00288 units (0.00021333 to 0.00288) | ss_cold | met on the schematic | extracted DAC, schematic blocks |
+| DAC with its loads: every step after c0 within the 31 ns low phase, largest error at its end | at most 0.25 LSB | 0.0077227 LSB (0.00085333 to 0.0077227) | ss_cold | met on the schematic | extracted DAC, schematic blocks |
+| Comparator with the kit's mismatch: offset change from the 0.6 V to the 0.88 V common mode (5 LSB), every sample | at most 11.7 mV | 1.4282 mV (0.0366 to 1.4282) | ss_cold sample 10 | met on the schematic | schematic |
+| Comparator with the kit's mismatch: mean and three sigma of the offset change from 0.6 V to 0.88 V | at least -11.7, at most 11.7 mV | -2.2023 mV (-2.2023 to 2.0681) | ss_cold, 3sigma of 10 samples | met on the schematic | schematic |
+| Comparator with the kit's mismatch: fitted sigma of the offset at the 0.6 V common mode, reported | no limit | 13.879 mV | ss_cold, sigma of 10 samples | measured on the schematic (stretch) | schematic |
+| Extracted DAC with its drivers, loaded by the sampling switches and comparator: largest error of a capacitor's top-plate step from its share of the array, gain removed | at most 0.5 LSB | 0.22709 LSB (0.15697 to 0.22709) | ff_hot | met | extracted DAC, schematic switch and comparator |
+
 <!-- end of results table -->
 
 The static row has 1.2 LSB of margin at its worst corners. Its error is the
@@ -84,9 +123,10 @@ agrees within 3 %.
 
 The model's SFDR, a stretch row, is not met (section 3). Every planted fault is
 caught, as the faults section of the run shows: the switch wells left on vin
-while holding fail hold_droop, c0's bottom-plate strap under the top-plate trunk
-fails dac_weights, c5 typed one unit short in the capacitor table fails
-model_sndr, and the redundant weight given to d6 fails logic_bench.
+while holding fail hold_droop (97.8 to 165.9 LSB), c0's bottom-plate strap under
+the top-plate trunk fails dac_weights (0.51 to 0.74 LSB), c5 typed one unit
+short in the capacitor table fails model_sndr (44.7 dB), and the redundant
+weight given to d6 fails logic_bench (348 failures).
 
 ## 3. Model
 
@@ -120,7 +160,28 @@ noise-free, at the same 16 DC inputs. The SNDR, DNL, INL and code record code in
 bisalt/measure.py has its own tests (tests/test_model.py, with records in
 tests/cases written by tests/cases/make_cases.py).
 
-MODELNOTES
+The model gives 58.9 dB SNDR at ss_cold, and its SFDR of 66.1 dB misses the
+70 dB stretch row. With the parameters of a `signoff sim signoff/bisalt.toml model --corner
+ss_cold` run, taking out one source at a time from the noise-free model
+(66.3 dB) shows where the spurs come from: an ideal tracking tau raises the SFDR
+to 70.2 dB, ideal DAC steps to 69.3 dB and a zero held-sample error to 66.9 dB. The model's front end alone
+gives 68.9 dB SFDR for the 64-sample sine at 29/64 of the sample rate, against
+69.4 dB for the transistor switches in the switch_track bench, so the tracking
+part is that of the switches. A higher SFDR needs a switch whose tau varies
+less over the swing, such as a bootstrapped one.
+
+Run noise-free, the model gives every one of the 16 transistor DC codes at tt
+exactly (0 LSB rms), with the same gain error of 2.19 %, and the 16 inputs lie
+between 0.12 and 0.88 of a code from their transitions, so a gain difference of
+0.3 % would show. The noise-free model's DNL is -0.46 LSB at codes 272 and 752
+and its INL 0.59 LSB. Both come from the drawn DAC's steps: with gain removed,
+c0 and c1 are 0.15 and 0.17 LSB short and c4 is 0.11 LSB long, within the
+0.5 LSB of the dac_weights row. An offset that changes along the common-mode
+path moves those two transitions against the last decisions, so the Monte Carlo
+draws that miss a code are those with the largest offset change. The yield is
+99.7 % for the second kit draw and 100 % for the other two. The model's steps
+are taken at one plate voltage, and a run with the plates started at 0.32 and
+0.88 V moved c0's step by 0.03 to 0.05 LSB.
 
 ## 4. Logic
 
@@ -132,7 +193,12 @@ rtl/sar_ctrl.sv is checked by two Icarus benches and the stock OpenROAD flow.
 | logic_reset (benches/sar_ctrl_reset_tb.sv, `python3 -m bisalt.logic reset`) | counts X or Z on the outputs after reset or power-down from power-up, from every cycle of wake-up and conversion and from deposited register states, on the RTL and the gate netlist |
 | flow (flow/run.sh) | the stock ORFS flow of sar_ctrl on sky130hd through routing with the slow and fast Liberty and a 5 % derate, then each corner alone in OpenSTA |
 
-FLOWNOTES
+The flow routes sar_ctrl in a 70.8 x 70.8 um die (core 4324 um2, 66 %
+utilised, 300 cells) with no routing, antenna, placement or connection
+violation. Judged one corner at a time with a 5 % derate, its worst setup slack
+is 1.575 ns at ss_100C_1v40 and its worst hold slack 0.157 ns at ff_n40C_1v95.
+The constraints are in flow/constraint.sdc and described in the datasheet's
+timing section.
 
 
 ## 5. Use
@@ -147,8 +213,8 @@ make test        # the DAC generator check, the logic bench on the RTL and the p
 `.ci/run` installs what it uses and runs `make build`, `make test` and
 `make signoff`, then prints signoff/pending. `make signoff` runs the two
 configurations side by side: signoff/bisalt.toml (kind models, every row on the
-transistors) on 6 cores and signoff/cdac.toml (kind analog, DRC, LVS and the
-extracted DAC's row) on 2, because the second needs about 8 CPU minutes.
+transistors) on 7 cores and signoff/cdac.toml (kind analog, DRC, LVS and the
+extracted DAC's row) on 1, because the second needs about 8 CPU minutes.
 
 The project needs the `signoff` command, which judges every row against the
 locked limits in signoff/bisalt.limits.toml and signoff/cdac.limits.toml. Its
@@ -168,13 +234,15 @@ doc/design_review.rst.
 
 ## 6. Run time
 
-The clean-clone `.ci/run` of section 2 took 19.7 minutes on 8 cores and 118 CPU
-minutes (a second clean-clone run, of commit 3e9badb, gave the same figures in
-20.9 minutes), of which the models configuration's rows took 19.3 minutes and the
-drawn DAC's checks and fault about 4 minutes beside them. The longest single runs
-are the sine bench (70 us of whole circuit, 13.0 minutes), the gate-level power
-bench (11.3 minutes) and the eight static runs (5.9 to 7.0 minutes each). The
-whole-circuit decks run at reltol 1e-4 with KLU and device bypass, which cut the
-static run by 1.6 times against the plain solver with the same codes. Each
-bench's `minutes` in signoff/bisalt.toml is at least three times its run in that
-whole run.
+The clean-clone `.ci/run` of section 2 took 25.8 minutes on 8 cores. The
+models configuration's rows took 22.2 minutes and its three faults 3.2 minutes
+after them, while the drawn DAC's checks and fault ran beside them on one core.
+Its simulations add up to about 150 CPU minutes. The longest single runs are the
+sine bench (70 us of whole circuit, 14.1 minutes), the gate-level power bench
+(13.3 minutes), the agreement bench (9.5 minutes, its static deck and the
+model's block decks at tt) and the eight static runs (6.3 to 7.9 minutes each).
+The model bench took 3.2 minutes, each Monte Carlo sample about 5 minutes and
+the flow 2.3 minutes. The whole-circuit decks run at reltol 1e-4 with KLU and
+device bypass, which cut the static run by 1.6 times against the plain solver
+with the same codes. Each bench's `minutes` in signoff/bisalt.toml is at least
+three times its run in that whole run.

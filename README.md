@@ -234,7 +234,8 @@ doc/design_review.rst.
 
 ## 6. Run time
 
-The clean-clone `.ci/run` of section 2 took 25.8 minutes on 8 cores. The
+The clean-clone `.ci/run` of section 2 took 25.8 minutes on 8 cores (a second
+clean-clone run, of commit ab8a7d2, gave the same figures in 23.4 minutes). The
 models configuration's rows took 22.2 minutes and its three faults 3.2 minutes
 after them, while the drawn DAC's checks and fault ran beside them on one core.
 Its simulations add up to about 150 CPU minutes. The longest single runs are the

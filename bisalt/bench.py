@@ -52,7 +52,7 @@ def characterise(folder, noise=True):
     levels = ("056", "060", "073", "088")
     offset = np.array([comparator[f"offset_{level}_mv"] for level in levels]) * 1e-3
     delay_cm = np.array([comparator[f"delay_{level}_ns"] for level in levels]) * 1e-9
-    delay = np.array([comparator[f"delay_060_od{index}_ns"] for index in range(4)]) * 1e-9
+    delay = np.array(spice.series(comparator, "delay_060_od", 4, "_ns")) * 1e-9
     delay_cm_shift = delay_cm - delay_cm[1]
 
     noise_rms = spice.simulate("noise.sp", folder)["input_noise_mv"] * 1e-3 if noise else 0.0
@@ -107,9 +107,9 @@ def sine_bench(folder):
 def banks(folder):
     """Unit sigma (relative) and the offset's mean and covariance at 0.60 and 0.88 V."""
     figures = spice.simulate("mismatch_banks.sp", folder)
-    units = np.array([figures[f"unit{index}_ff"] for index in range(1, 65)])
-    start = np.array([figures[f"offset_0.60_{index}_mv"] for index in range(1, 9)]) * 1e-3
-    end = np.array([figures[f"offset_0.88_{index}_mv"] for index in range(1, 9)]) * 1e-3
+    units = np.array(spice.series(figures, "unit", 64, "_ff", first=1))
+    start = np.array(spice.series(figures, "offset_0.60_", 8, "_mv", first=1)) * 1e-3
+    end = np.array(spice.series(figures, "offset_0.88_", 8, "_mv", first=1)) * 1e-3
     pairs = np.stack([start, end])
     return units.std(ddof=1) / units.mean(), pairs.mean(axis=1), np.cov(pairs)
 

@@ -96,8 +96,8 @@ def input_at(trace, when):
 # spectrum of a coherent record
 # ------------------------------------------------------------
 
-def spectrum(codes):
-    """SNDR and SFDR (dB) of a coherent record, no window, DC excluded."""
+def power_spectrum(codes):
+    """Power of each bin of a coherent record, no window, DC set to zero."""
     values = np.asarray(codes, dtype=float)
     if values.size < 8:
         raise TraceError(f"{values.size} samples are too few for a spectrum")
@@ -105,6 +105,12 @@ def spectrum(codes):
     power[0] = 0.0
     if values.size % 2 == 0:
         power[-1] /= 2
+    return power
+
+
+def spectrum(codes):
+    """SNDR and SFDR (dB) of a coherent record, no window, DC excluded."""
+    power = power_spectrum(codes)
     signal_bin = int(np.argmax(power))
     signal = power[signal_bin]
     others = np.delete(power[1:], signal_bin - 1)

@@ -65,11 +65,11 @@ def kit_cells(names):
     return [line for name in sorted(found) for line in found[name]]
 
 
-def assemble(deck, folder, cells=CELLS, extra=()):
+def assemble(deck, folder, cells=CELLS):
     """Writes the deck into folder behind signoff's header and netlist, and returns its path.
 
     The listed cells come from $SIGNOFF_NETLIST (the drawn DAC as extracted), so
-    the deck's own includes of them are dropped. Extra lines go before .end.
+    the deck's own includes of them are dropped.
     """
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -80,9 +80,6 @@ def assemble(deck, folder, cells=CELLS, extra=()):
     title, body = body[0], body[1:]
     used = sorted(set(KIT_CELL.findall("\n".join(body))))
     lines = [title, f".include {header}", f".include {netlist}"] + kit_cells(used) + body
-    if extra:
-        end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
-        lines[end:end] = list(extra)
     path = os.path.abspath(os.path.join(folder, os.path.basename(deck)))
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -114,15 +111,15 @@ def run(path, folder):
     return figures
 
 
-def simulate(deck, folder, cells=CELLS, extra=()):
-    return run(assemble(deck, folder, cells, extra), folder)
+def simulate(deck, folder, cells=CELLS):
+    return run(assemble(deck, folder, cells), folder)
 
 
-def series(figures, prefix, count):
-    """Values prefix0 to prefix{count-1}, all of which must be present and finite."""
+def series(figures, prefix, count, suffix="", first=0):
+    """Values prefix{first}suffix onwards, count of them, all present and finite."""
     values = []
-    for index in range(count):
-        name = f"{prefix}{index}"
+    for index in range(first, first + count):
+        name = f"{prefix}{index}{suffix}"
         if name not in figures:
             raise SpiceError(f"no figure {name}")
         value = figures[name]

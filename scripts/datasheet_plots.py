@@ -69,9 +69,7 @@ def sine_spectrum(run, out):
     trace = measure.read_trace(os.path.join(run_folder(run, "sine", "tt"), "trace.txt"))
     codes = np.array([code for _, code in measure.codes_at_valid(trace, VDD["tt"])][-64:], dtype=float)
     figures = measure.spectrum(codes)
-    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    power[0] = 0
-    power[-1] /= 2
+    power = measure.power_spectrum(codes)
     decibels = 10 * np.log10(np.maximum(power / power.max(), 1e-12))
     figure, axes = plot.subplots(figsize=SIZE)
     axes.stem(np.arange(power.size) / codes.size, decibels, bottom=-100, basefmt=" ")

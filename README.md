@@ -160,8 +160,8 @@ noise-free, at the same 16 DC inputs. The SNDR, DNL, INL and code record code in
 bisalt/measure.py has its own tests (tests/test_model.py, with records in
 tests/cases written by tests/cases/make_cases.py).
 
-The model gives 58.9 dB SNDR at ss_cold, and its SFDR of 66.1 dB misses the
-70 dB stretch row. With the parameters of a `signoff sim signoff/bisalt.toml model --corner
+In the run of section 2 the model gives 58.9 dB SNDR at ss_cold, and its SFDR
+of 66.1 dB misses the 70 dB stretch row, which signoff/pending lists. With the parameters of a `signoff sim signoff/bisalt.toml model --corner
 ss_cold` run, taking out one source at a time from the noise-free model
 (66.3 dB) shows where the spurs come from: an ideal tracking tau raises the SFDR
 to 70.2 dB, ideal DAC steps to 69.3 dB and a zero held-sample error to 66.9 dB. The model's front end alone
@@ -170,7 +170,7 @@ gives 68.9 dB SFDR for the 64-sample sine at 29/64 of the sample rate, against
 part is that of the switches. A higher SFDR needs a switch whose tau varies
 less over the swing, such as a bootstrapped one.
 
-Run noise-free, the model gives every one of the 16 transistor DC codes at tt
+Run noise-free in the same run, the model gives every one of the 16 transistor DC codes at tt
 exactly (0 LSB rms), with the same gain error of 2.19 %, and the 16 inputs lie
 between 0.12 and 0.88 of a code from their transitions, so a gain difference of
 0.3 % would show. The noise-free model's DNL is -0.46 LSB at codes 272 and 752

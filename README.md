@@ -160,15 +160,16 @@ noise-free, at the same 16 DC inputs. The SNDR, DNL, INL and code record code in
 bisalt/measure.py has its own tests (tests/test_model.py, with records in
 tests/cases written by tests/cases/make_cases.py).
 
-In the run of section 2 the model gives 58.9 dB SNDR at ss_cold, and its SFDR
-of 66.1 dB misses the 70 dB stretch row, which signoff/pending lists. With the parameters of a `signoff sim signoff/bisalt.toml model --corner
-ss_cold` run, taking out one source at a time from the noise-free model
-(66.3 dB) shows where the spurs come from: an ideal tracking tau raises the SFDR
-to 70.2 dB, ideal DAC steps to 69.3 dB and a zero held-sample error to 66.9 dB. The model's front end alone
-gives 68.9 dB SFDR for the 64-sample sine at 29/64 of the sample rate, against
-69.4 dB for the transistor switches in the switch_track bench, so the tracking
-part is that of the switches. A higher SFDR needs a switch whose tau varies
-less over the swing, such as a bootstrapped one.
+In the run of section 2 the model gives 58.9 dB SNDR at ss_cold, and its SFDR of
+66.1 dB misses the 70 dB stretch row, which signoff/pending lists. With the
+parameters of a `signoff sim signoff/bisalt.toml model --corner ss_cold` run,
+taking out one source at a time from the noise-free model (66.3 dB) shows where
+the spurs come from: an ideal tracking tau raises the SFDR to 70.2 dB, ideal DAC
+steps to 69.3 dB and a zero held-sample error to 66.9 dB. The model's front end
+alone gives 68.9 dB SFDR for the 64-sample sine at 29/64 of the sample rate,
+against 69.4 dB for the transistor switches in the switch_track bench, so the
+tracking part is that of the switches. A higher SFDR needs a switch whose tau
+varies less over the swing, such as a bootstrapped one.
 
 Run noise-free in the same run, the model gives every one of the 16 transistor DC codes at tt
 exactly (0 LSB rms), with the same gain error of 2.19 %, and the 16 inputs lie

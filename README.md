@@ -171,18 +171,18 @@ against 69.4 dB for the transistor switches in the switch_track bench, so the
 tracking part is that of the switches. A higher SFDR needs a switch whose tau
 varies less over the swing, such as a bootstrapped one.
 
-Run noise-free in the same run, the model gives every one of the 16 transistor DC codes at tt
-exactly (0 LSB rms), with the same gain error of 2.19 %, and the 16 inputs lie
-between 0.12 and 0.88 of a code from their transitions, so a gain difference of
-0.3 % would show. The noise-free model's DNL is -0.46 LSB at codes 272 and 752
-and its INL 0.59 LSB. Both come from the drawn DAC's steps: with gain removed,
-c0 and c1 are 0.15 and 0.17 LSB short and c4 is 0.11 LSB long, within the
-0.5 LSB of the dac_weights row. An offset that changes along the common-mode
-path moves those two transitions against the last decisions, so the Monte Carlo
-draws that miss a code are those with the largest offset change. The yield is
-99.7 % for the second kit draw and 100 % for the other two. The model's steps
-are taken at one plate voltage, and a run with the plates started at 0.32 and
-0.88 V moved c0's step by 0.03 to 0.05 LSB.
+Run noise-free in the same run, the model gives every one of the 16 transistor
+DC codes at tt exactly (0 LSB rms), with the same gain error of 2.19 %, and the
+16 inputs lie between 0.12 and 0.88 of a code from their transitions, so a gain
+difference of 0.3 % would show. The noise-free model's DNL is -0.46 LSB at codes
+272 and 752 and its INL 0.59 LSB. Both come from the drawn DAC's steps: with
+gain removed, c0 and c1 are 0.15 and 0.17 LSB short and c4 is 0.11 LSB long,
+within the 0.5 LSB of the dac_weights row. An offset that changes along the
+common-mode path moves those two transitions against the last decisions, so the
+Monte Carlo draws that miss a code are those with the largest offset change. The
+yield is 99.7 % for the second kit draw and 100 % for the other two. The model's
+steps are taken at one plate voltage, and a run with the plates started at 0.32
+and 0.88 V moved c0's step by 0.03 to 0.05 LSB.
 
 ## 4. Logic
 

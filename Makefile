@@ -12,14 +12,20 @@ CELL_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY    := $(CELL_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE  := $(CELL_LIB)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: build test signoff crossings cdac-check cdac-gds cdac-png cosim gates rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
+# Every Python command, signoff's post commands and command benches included,
+# runs in the project's virtual environment, because the system python3 may
+# refuse pip as an externally managed environment.
+VENV       := $(BUILD)/venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: venv build test signoff crossings cdac-check cdac-gds cdac-png cosim gates rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
 
 # ------------------------------------------------------------
 # Top-level targets
 # ------------------------------------------------------------
-build: cosim gates cdac-gds
+build: venv cosim gates cdac-gds
 
-test: cdac-check rtl-test
+test: venv cdac-check rtl-test
 	python3 -m pytest -q tests
 
 # The configurations run side by side, and each one's output is printed whole
@@ -47,6 +53,15 @@ signoff: build
 		cat $(BUILD)/signoff_$${entry#*:}.log; \
 	done; \
 	exit $$status
+
+# The environment is made by whichever python3 comes first on the PATH
+# without it, and is remade when the requirements change.
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # The committed DAC netlist must be what its generator writes.
 cdac-check:
@@ -101,7 +116,7 @@ $(BUILD)/sar_ctrl_cosim.so: $(COSIM_RTL)
 gates: $(BUILD)/sar_ctrl_gates.spice
 	@cat $(BUILD)/sar_ctrl_cells.txt
 
-$(BUILD)/sar_ctrl_gates.spice: $(RTL) scripts/sar_ctrl_synth.tcl scripts/gates_spice.py
+$(BUILD)/sar_ctrl_gates.spice: $(RTL) scripts/sar_ctrl_synth.tcl scripts/gates_spice.py | venv
 	mkdir -p $(BUILD)
 	LIBERTY=$(LIBERTY) BUILD=$(BUILD) yosys -q -l $(BUILD)/sar_ctrl_synth.log -c scripts/sar_ctrl_synth.tcl
 	python3 scripts/gates_spice.py $(BUILD)/sar_ctrl_gates.json $(KIT_SPICE) $@ > $(BUILD)/sar_ctrl_cells.txt

@@ -40,9 +40,7 @@ def characterise(folder, noise=True):
 
     # tau from the on-resistance, the source and the plate's whole capacitance
     switch = spice.simulate("switch_ron.sp", folder)
-    table = np.loadtxt(os.path.join(folder, "ron_vs_vin.txt"))
-    if table.ndim != 2 or table.shape[0] < 50:
-        raise spice.SpiceError("ron_vs_vin.txt holds no sweep")
+    table = measure.read_table(os.path.join(folder, "ron_vs_vin.txt"), 2, rows=50)
     ideal = np.concatenate([model.MOVED_UNITS, model.MOVED_UNITS]) * model.VREF / sum(model.UNITS)
     alpha = steps.sum() / ideal.sum()
     plate = switch["carray_pf"] * 1e-12 / alpha

@@ -15,6 +15,18 @@ class TraceError(ValueError):
     pass
 
 
+def read_lines(path, what):
+    """Lines of a text file that ends with a whole line; a file cut inside its last line fails."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise TraceError(f"no {what}: {error}") from error
+    if text and not text.endswith("\n"):
+        raise TraceError(f"{path}: cut inside its last line")
+    return text.splitlines()
+
+
 def print_figures(figures):
     """Figures as signoff reads them, one "name = value" a line."""
     for name, value in figures.items():
@@ -27,11 +39,7 @@ def print_figures(figures):
 
 def read_trace(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise TraceError(f"no trace: {error}") from error
+    lines = [line.split() for line in read_lines(path, "trace") if line.strip()]
     if len(lines) < 3:
         raise TraceError(f"{path}: too few lines")
     names = lines[0]
@@ -47,24 +55,38 @@ def read_trace(path):
 def read_values(path, count, limit=10.0):
     """One number a line, exactly count of them, each within the limit."""
     values = []
-    try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                text = line.strip()
-                if not text:
-                    continue
-                try:
-                    value = float(text)
-                except ValueError as error:
-                    raise TraceError(f"{path}:{number}: not a number: {text!r}") from error
-                if not math.isfinite(value) or abs(value) > limit:
-                    raise TraceError(f"{path}:{number}: out of range: {text!r}")
-                values.append(value)
-    except OSError as error:
-        raise TraceError(f"no samples: {error}") from error
+    for number, line in enumerate(read_lines(path, "samples"), 1):
+        text = line.strip()
+        if not text:
+            continue
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise TraceError(f"{path}:{number}: not a number: {text!r}") from error
+        if not math.isfinite(value) or abs(value) > limit:
+            raise TraceError(f"{path}:{number}: out of range: {text!r}")
+        values.append(value)
     if len(values) != count:
         raise TraceError(f"{path}: {len(values)} values, {count} expected")
     return np.array(values)
+
+
+def read_table(path, columns, rows=1):
+    """Numbers of a whitespace table with the given count of columns and at least rows lines."""
+    table = []
+    for number, line in enumerate(read_lines(path, "table"), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            table.append([float(word) for word in words])
+        except ValueError as error:
+            raise TraceError(f"{path}:{number}: unreadable line: {line!r}") from error
+        if len(words) != columns:
+            raise TraceError(f"{path}:{number}: {len(words)} columns, {columns} expected")
+    if len(table) < rows:
+        raise TraceError(f"{path}: {len(table)} lines, at least {rows} expected")
+    return np.array(table)
 
 
 def codes_at_valid(trace, vdd, settle=20e-9):
@@ -179,11 +201,7 @@ def write_codes(path, codes, note=""):
 
 def read_codes(path):
     """Codes of a record from write_codes; a short, long or damaged record fails."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise TraceError(f"no code record: {error}") from error
+    lines = read_lines(path, "code record")
     if not lines or not lines[0].startswith(CODE_HEADER):
         raise TraceError(f"{path}: no code record header")
     fields = dict(word.split("=", 1) for word in lines[0].split() if "=" in word)
@@ -226,6 +244,8 @@ def linearity(codes):
     """
     codes = np.asarray(codes, dtype=int)
     top = 2**BITS - 1
+    if codes.size and (codes.min() < 0 or codes.max() > top):
+        raise TraceError(f"codes from {codes.min()} to {codes.max()} lie outside 0 to {top}")
     counts = np.bincount(codes, minlength=2**BITS).astype(float)
     if counts[0] == 0 or counts[top] == 0:
         raise TraceError("the ramp does not reach both end codes")

@@ -56,6 +56,16 @@ class Parameters:
     delay_cm_shift: np.ndarray            # delay change against common mode at 0.5 LSB (s)
     noise_rms: float = 0.0                # input-referred comparator noise (V)
 
+    def __post_init__(self):
+        for grid, table in (("held_grid", "held_error"), ("tau_grid", "tau"), ("cm_grid", "offset"),
+                            ("delay_grid", "delay"), ("cm_grid", "delay_cm_shift")):
+            points = np.asarray(getattr(self, grid), dtype=float)
+            values = np.asarray(getattr(self, table), dtype=float)
+            if points.ndim != 1 or points.size < 2 or values.shape != points.shape:
+                raise ValueError(f"{table} needs one value for each of at least two points of {grid}")
+            if np.any(np.diff(points) <= 0):
+                raise ValueError(f"{grid} does not rise, so the model cannot interpolate {table}")
+
     @classmethod
     def ideal(cls):
         unit = 2 * LSB

@@ -172,6 +172,37 @@ def test_truncated_trace_fails(tmp_path):
         measure.read_trace(tmp_path / "trace.txt")
 
 
+def test_trace_cut_inside_its_last_line_fails(tmp_path):
+    write_trace(tmp_path / "trace.txt")
+    text = (tmp_path / "trace.txt").read_text()
+    (tmp_path / "trace.txt").write_text(text[:-4])
+    with pytest.raises(measure.TraceError, match="last line"):
+        measure.read_trace(tmp_path / "trace.txt")
+
+
+def test_values_cut_inside_their_last_line_fail(tmp_path):
+    (tmp_path / "values.txt").write_text("0.25\n0.5\n1.023")
+    with pytest.raises(measure.TraceError, match="last line"):
+        measure.read_values(tmp_path / "values.txt", 3)
+    (tmp_path / "values.txt").write_text("0.25\n0.5\n1.023\n")
+    assert measure.read_values(tmp_path / "values.txt", 3)[-1] == pytest.approx(1.023)
+
+
+def test_table_needs_whole_rows(tmp_path):
+    (tmp_path / "table.txt").write_text("0.0 610.5\n0.6 702.25\n1.2 655.0\n")
+    table = measure.read_table(tmp_path / "table.txt", 2, rows=3)
+    assert table[1].tolist() == [0.6, 702.25]
+    (tmp_path / "table.txt").write_text("0.0 610.5\n0.6 702.25\n1.2\n")
+    with pytest.raises(measure.TraceError, match="columns"):
+        measure.read_table(tmp_path / "table.txt", 2)
+    (tmp_path / "table.txt").write_text("0.0 610.5\n0.6 702.25\n1.2 65")
+    with pytest.raises(measure.TraceError, match="last line"):
+        measure.read_table(tmp_path / "table.txt", 2)
+    (tmp_path / "table.txt").write_text("0.0 610.5\n")
+    with pytest.raises(measure.TraceError, match="at least 50"):
+        measure.read_table(tmp_path / "table.txt", 2, rows=50)
+
+
 def test_sine_needs_a_full_record(tmp_path):
     write_trace(tmp_path / "trace.txt")
     assert post.main(["sine", "--dir", str(tmp_path), "--vdd", "1.8"]) == 1

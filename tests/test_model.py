@@ -46,9 +46,27 @@ def test_dnl_worst_over_unequal_values(name):
     assert figures["missing_codes"] == 0
 
 
-def test_truncated_record_fails():
-    with pytest.raises(measure.TraceError, match="header gives 4096"):
+def test_truncated_record_fails(tmp_path):
+    with pytest.raises(measure.TraceError, match="last line"):
         case("sine_truncated.codes")
+
+    # cut after a whole line, the count in the header still catches it
+    lines = open(os.path.join(CASES, "sine_harmonic.codes")).read().splitlines(keepends=True)
+    (tmp_path / "short.codes").write_text("".join(lines[:2000]))
+    with pytest.raises(measure.TraceError, match="header gives 4096"):
+        measure.read_codes(tmp_path / "short.codes")
+
+
+def test_record_cut_inside_its_last_line_fails():
+    with pytest.raises(measure.TraceError, match="last line"):
+        case("ramp_cut_last_line.codes")
+
+
+@pytest.mark.parametrize("outside", [-1, 1024])
+def test_linearity_refuses_codes_out_of_range(outside):
+    codes = np.concatenate([np.arange(2**measure.BITS).repeat(4), [outside]])
+    with pytest.raises(measure.TraceError, match="outside 0 to 1023"):
+        measure.linearity(codes)
 
 
 def test_ramp_must_overrange():
@@ -59,6 +77,13 @@ def test_ramp_must_overrange():
 # ------------------------------------------------------------
 # model conversion
 # ------------------------------------------------------------
+
+@pytest.mark.parametrize("grid", ["held_grid", "tau_grid", "cm_grid", "delay_grid"])
+def test_parameters_refuse_a_falling_grid(grid):
+    ideal = model.Parameters.ideal()
+    with pytest.raises(ValueError, match="does not rise"):
+        dataclasses.replace(ideal, **{grid: getattr(ideal, grid)[::-1].copy()})
+
 
 def test_ideal_model_has_every_code_and_flat_linearity():
     _, codes = model.ramp_codes(model.Parameters.ideal())

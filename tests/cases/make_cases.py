@@ -52,6 +52,12 @@ def main():
     with open(os.path.join(HERE, "sine_truncated.codes"), "w") as handle:
         handle.write(text[: len(text) // 2 - 1])
 
+    # the ramp cut inside its last line, so its last code 1023 reads as 10
+    with open(os.path.join(HERE, "ramp_missing_700.codes")) as handle:
+        text = handle.read()
+    with open(os.path.join(HERE, "ramp_cut_last_line.codes"), "w") as handle:
+        handle.write(text[:-3])
+
 
 if __name__ == "__main__":
     main()

@@ -18,7 +18,7 @@ KIT_SPICE  := $(CELL_LIB)/spice/sky130_fd_sc_hd.spice
 VENV       := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: venv build test signoff crossings cdac-check cdac-gds cdac-png cosim gates rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
+.PHONY: venv build test signoff crossings sine-corners cdac-check cdac-gds cdac-png cosim gates rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
 
 # ------------------------------------------------------------
 # Top-level targets
@@ -143,6 +143,13 @@ CROSSING_CORNERS := ss_cold_plow,ff_lv_cold_plow,ff_lv_cold_phigh,ff_lv_hot_phig
 
 crossings: build
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out $(BUILD)/crossings
+
+# The sine bench at every locked corner, outside CI; the locked row judges tt
+# alone. SNDR, SFDR and the third harmonic are recorded in the design review.
+SINE_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_hot_lv
+
+sine-corners: build
+	signoff sim signoff/bisalt.toml sine --corner $(SINE_CORNERS) -j 2 --out $(BUILD)/sine_corners
 
 cosim-smoke: $(BUILD)/sar_ctrl_cosim.so
 	ngspice -b benches/cosim_smoke.sp | grep -E '^[a-z_]+ = '

@@ -141,18 +141,43 @@ Vsense64   u64  0 0
 * ------------------------------------------------------------
 * Comparators
 * ------------------------------------------------------------
-* Eight comparators with the top-plate load and logic input cells of the
-* decision bench, each with its own input, found by a bisection of all eight
-* at once at the two ends of the common-mode path.
+* 32 comparators with the top-plate load and logic input cells of the
+* decision bench, each with its own input, found by a bisection of all 32
+* at once at the two ends of the common-mode path. With 32 the fitted
+* sigma is known within about 13 % (one standard error); eight left 27 %.
 .param cm = 0.6
-.param vd1 = 0
-.param vd2 = 0
-.param vd3 = 0
-.param vd4 = 0
-.param vd5 = 0
-.param vd6 = 0
-.param vd7 = 0
-.param vd8 = 0
+.param vd1  = 0
+.param vd2  = 0
+.param vd3  = 0
+.param vd4  = 0
+.param vd5  = 0
+.param vd6  = 0
+.param vd7  = 0
+.param vd8  = 0
+.param vd9  = 0
+.param vd10 = 0
+.param vd11 = 0
+.param vd12 = 0
+.param vd13 = 0
+.param vd14 = 0
+.param vd15 = 0
+.param vd16 = 0
+.param vd17 = 0
+.param vd18 = 0
+.param vd19 = 0
+.param vd20 = 0
+.param vd21 = 0
+.param vd22 = 0
+.param vd23 = 0
+.param vd24 = 0
+.param vd25 = 0
+.param vd26 = 0
+.param vd27 = 0
+.param vd28 = 0
+.param vd29 = 0
+.param vd30 = 0
+.param vd31 = 0
+.param vd32 = 0
 
 .subckt offset_fixture clock vdd top_p top_n bufp bufn
 rclk  clock clka 50
@@ -174,14 +199,38 @@ cwn   outn 0 2f $ estimated wire to the logic's input cell
 
 vdd   vdd   0 {vdd}
 vclk  clock 0 pulse(0 {vdd} 3n 1n 1n 30.25n 62.5n)
-x1   clock vdd p1  n1  bp1  bn1  offset_fixture
-x2   clock vdd p2  n2  bp2  bn2  offset_fixture
-x3   clock vdd p3  n3  bp3  bn3  offset_fixture
-x4   clock vdd p4  n4  bp4  bn4  offset_fixture
-x5   clock vdd p5  n5  bp5  bn5  offset_fixture
-x6   clock vdd p6  n6  bp6  bn6  offset_fixture
-x7   clock vdd p7  n7  bp7  bn7  offset_fixture
-x8   clock vdd p8  n8  bp8  bn8  offset_fixture
+x1   clock vdd p1   n1   bp1   bn1   offset_fixture
+x2   clock vdd p2   n2   bp2   bn2   offset_fixture
+x3   clock vdd p3   n3   bp3   bn3   offset_fixture
+x4   clock vdd p4   n4   bp4   bn4   offset_fixture
+x5   clock vdd p5   n5   bp5   bn5   offset_fixture
+x6   clock vdd p6   n6   bp6   bn6   offset_fixture
+x7   clock vdd p7   n7   bp7   bn7   offset_fixture
+x8   clock vdd p8   n8   bp8   bn8   offset_fixture
+x9   clock vdd p9   n9   bp9   bn9   offset_fixture
+x10  clock vdd p10  n10  bp10  bn10  offset_fixture
+x11  clock vdd p11  n11  bp11  bn11  offset_fixture
+x12  clock vdd p12  n12  bp12  bn12  offset_fixture
+x13  clock vdd p13  n13  bp13  bn13  offset_fixture
+x14  clock vdd p14  n14  bp14  bn14  offset_fixture
+x15  clock vdd p15  n15  bp15  bn15  offset_fixture
+x16  clock vdd p16  n16  bp16  bn16  offset_fixture
+x17  clock vdd p17  n17  bp17  bn17  offset_fixture
+x18  clock vdd p18  n18  bp18  bn18  offset_fixture
+x19  clock vdd p19  n19  bp19  bn19  offset_fixture
+x20  clock vdd p20  n20  bp20  bn20  offset_fixture
+x21  clock vdd p21  n21  bp21  bn21  offset_fixture
+x22  clock vdd p22  n22  bp22  bn22  offset_fixture
+x23  clock vdd p23  n23  bp23  bn23  offset_fixture
+x24  clock vdd p24  n24  bp24  bn24  offset_fixture
+x25  clock vdd p25  n25  bp25  bn25  offset_fixture
+x26  clock vdd p26  n26  bp26  bn26  offset_fixture
+x27  clock vdd p27  n27  bp27  bn27  offset_fixture
+x28  clock vdd p28  n28  bp28  bn28  offset_fixture
+x29  clock vdd p29  n29  bp29  bn29  offset_fixture
+x30  clock vdd p30  n30  bp30  bn30  offset_fixture
+x31  clock vdd p31  n31  bp31  bn31  offset_fixture
+x32  clock vdd p32  n32  bp32  bn32  offset_fixture
 .ic v(p1)={cm+vd1/2} v(n1)={cm-vd1/2} v(x1.outp)=0 v(x1.outn)={vdd}
 .ic v(p2)={cm+vd2/2} v(n2)={cm-vd2/2} v(x2.outp)=0 v(x2.outn)={vdd}
 .ic v(p3)={cm+vd3/2} v(n3)={cm-vd3/2} v(x3.outp)=0 v(x3.outn)={vdd}
@@ -190,6 +239,30 @@ x8   clock vdd p8  n8  bp8  bn8  offset_fixture
 .ic v(p6)={cm+vd6/2} v(n6)={cm-vd6/2} v(x6.outp)=0 v(x6.outn)={vdd}
 .ic v(p7)={cm+vd7/2} v(n7)={cm-vd7/2} v(x7.outp)=0 v(x7.outn)={vdd}
 .ic v(p8)={cm+vd8/2} v(n8)={cm-vd8/2} v(x8.outp)=0 v(x8.outn)={vdd}
+.ic v(p9)={cm+vd9/2} v(n9)={cm-vd9/2} v(x9.outp)=0 v(x9.outn)={vdd}
+.ic v(p10)={cm+vd10/2} v(n10)={cm-vd10/2} v(x10.outp)=0 v(x10.outn)={vdd}
+.ic v(p11)={cm+vd11/2} v(n11)={cm-vd11/2} v(x11.outp)=0 v(x11.outn)={vdd}
+.ic v(p12)={cm+vd12/2} v(n12)={cm-vd12/2} v(x12.outp)=0 v(x12.outn)={vdd}
+.ic v(p13)={cm+vd13/2} v(n13)={cm-vd13/2} v(x13.outp)=0 v(x13.outn)={vdd}
+.ic v(p14)={cm+vd14/2} v(n14)={cm-vd14/2} v(x14.outp)=0 v(x14.outn)={vdd}
+.ic v(p15)={cm+vd15/2} v(n15)={cm-vd15/2} v(x15.outp)=0 v(x15.outn)={vdd}
+.ic v(p16)={cm+vd16/2} v(n16)={cm-vd16/2} v(x16.outp)=0 v(x16.outn)={vdd}
+.ic v(p17)={cm+vd17/2} v(n17)={cm-vd17/2} v(x17.outp)=0 v(x17.outn)={vdd}
+.ic v(p18)={cm+vd18/2} v(n18)={cm-vd18/2} v(x18.outp)=0 v(x18.outn)={vdd}
+.ic v(p19)={cm+vd19/2} v(n19)={cm-vd19/2} v(x19.outp)=0 v(x19.outn)={vdd}
+.ic v(p20)={cm+vd20/2} v(n20)={cm-vd20/2} v(x20.outp)=0 v(x20.outn)={vdd}
+.ic v(p21)={cm+vd21/2} v(n21)={cm-vd21/2} v(x21.outp)=0 v(x21.outn)={vdd}
+.ic v(p22)={cm+vd22/2} v(n22)={cm-vd22/2} v(x22.outp)=0 v(x22.outn)={vdd}
+.ic v(p23)={cm+vd23/2} v(n23)={cm-vd23/2} v(x23.outp)=0 v(x23.outn)={vdd}
+.ic v(p24)={cm+vd24/2} v(n24)={cm-vd24/2} v(x24.outp)=0 v(x24.outn)={vdd}
+.ic v(p25)={cm+vd25/2} v(n25)={cm-vd25/2} v(x25.outp)=0 v(x25.outn)={vdd}
+.ic v(p26)={cm+vd26/2} v(n26)={cm-vd26/2} v(x26.outp)=0 v(x26.outn)={vdd}
+.ic v(p27)={cm+vd27/2} v(n27)={cm-vd27/2} v(x27.outp)=0 v(x27.outn)={vdd}
+.ic v(p28)={cm+vd28/2} v(n28)={cm-vd28/2} v(x28.outp)=0 v(x28.outn)={vdd}
+.ic v(p29)={cm+vd29/2} v(n29)={cm-vd29/2} v(x29.outp)=0 v(x29.outn)={vdd}
+.ic v(p30)={cm+vd30/2} v(n30)={cm-vd30/2} v(x30.outp)=0 v(x30.outn)={vdd}
+.ic v(p31)={cm+vd31/2} v(n31)={cm-vd31/2} v(x31.outp)=0 v(x31.outn)={vdd}
+.ic v(p32)={cm+vd32/2} v(n32)={cm-vd32/2} v(x32.outp)=0 v(x32.outn)={vdd}
 
 * tolerance for the bisection's 12 uV steps on floating plates, as in the common-mode bench
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13
@@ -214,12 +287,19 @@ end
 * the offset at 0.60 V, so the same halvings leave 0.05 mV, because the model
 * needs the small change between the two. The search state is kept in the
 * constants plot, because every tran opens a new plot.
-save v(vdd) v(bp1) v(bn1) v(bp2) v(bn2) v(bp3) v(bn3) v(bp4) v(bn4)
+save v(vdd)
+save v(bp1) v(bn1) v(bp2) v(bn2) v(bp3) v(bn3) v(bp4) v(bn4)
 save v(bp5) v(bn5) v(bp6) v(bn6) v(bp7) v(bn7) v(bp8) v(bn8)
+save v(bp9) v(bn9) v(bp10) v(bn10) v(bp11) v(bn11) v(bp12) v(bn12)
+save v(bp13) v(bn13) v(bp14) v(bn14) v(bp15) v(bn15) v(bp16) v(bn16)
+save v(bp17) v(bn17) v(bp18) v(bn18) v(bp19) v(bn19) v(bp20) v(bn20)
+save v(bp21) v(bn21) v(bp22) v(bn22) v(bp23) v(bn23) v(bp24) v(bn24)
+save v(bp25) v(bn25) v(bp26) v(bn26) v(bp27) v(bn27) v(bp28) v(bn28)
+save v(bp29) v(bn29) v(bp30) v(bn30) v(bp31) v(bn31) v(bp32) v(bn32)
 setplot const
-let start_low = -64m + 0*vector(8)
-let start_high = 64m + 0*vector(8)
-let found_start = 0*vector(8)
+let start_low = -64m + 0*vector(32)
+let start_high = 64m + 0*vector(32)
+let found_start = 0*vector(32)
 foreach level 0.60 0.88
   alterparam cm = $level
   setplot const
@@ -234,7 +314,7 @@ foreach level 0.60 0.88
   end
   repeat 8
     let k = 0
-    repeat 8
+    repeat 32
       let middle = (const.low[k] + const.high[k])/2
       let name = k + 1
       alterparam vd{$&name} = $&middle
@@ -244,7 +324,7 @@ foreach level 0.60 0.88
     tran 50p 31n
     meas tran vsup find v(vdd) at=2n
     let k = 0
-    repeat 8
+    repeat 32
       let name = k + 1
       let level_p = -1
       let level_n = -1
@@ -267,7 +347,7 @@ foreach level 0.60 0.88
 
 * a result in the outer tenth of its window may have been clipped by it
   let k = 0
-  repeat 8
+  repeat 32
     let name = k + 1
     let found = (const.low[k] + const.high[k])/2
     let width = const.high[k] - const.low[k]

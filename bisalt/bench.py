@@ -16,6 +16,7 @@ SEED = 1857
 DRAWS = 1000
 INL_LIMIT = 1.0                           # LSB, from the endpoint line
 MC_STEPS_PER_LSB = 64                     # a code narrower than 1/64 LSB counts as missing
+BANK_COMPARATORS = 32                     # comparators of mismatch_banks.sp
 
 
 # ------------------------------------------------------------
@@ -106,8 +107,8 @@ def banks(folder):
     """Unit sigma (relative) and the offset's mean and covariance at 0.60 and 0.88 V."""
     figures = spice.simulate("mismatch_banks.sp", folder)
     units = np.array(spice.series(figures, "unit", 64, "_ff", first=1))
-    start = np.array(spice.series(figures, "offset_0.60_", 8, "_mv", first=1)) * 1e-3
-    end = np.array(spice.series(figures, "offset_0.88_", 8, "_mv", first=1)) * 1e-3
+    start = np.array(spice.series(figures, "offset_0.60_", BANK_COMPARATORS, "_mv", first=1)) * 1e-3
+    end = np.array(spice.series(figures, "offset_0.88_", BANK_COMPARATORS, "_mv", first=1)) * 1e-3
     pairs = np.stack([start, end])
     return units.std(ddof=1) / units.mean(), pairs.mean(axis=1), np.cov(pairs)
 

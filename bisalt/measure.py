@@ -143,6 +143,18 @@ def spectrum(codes):
     return {"sndr_db": sndr, "sfdr_db": sfdr, "enob": (sndr - 1.76) / 6.02, "signal_bin": signal_bin}
 
 
+def harmonic_dbc(codes, order):
+    """Power of a harmonic of the record's signal, aliased into the first Nyquist zone (dBc)."""
+    power = power_spectrum(codes)
+    samples = len(codes)
+    signal_bin = int(np.argmax(power))
+    folded = (order * signal_bin) % samples
+    folded = min(folded, samples - folded)
+    if folded in (0, signal_bin):
+        raise TraceError(f"harmonic {order} of bin {signal_bin} folds onto DC or the signal")
+    return 10 * math.log10(max(power[folded], 1e-300) / power[signal_bin])
+
+
 # ------------------------------------------------------------
 # static linearity against the endpoint line
 # ------------------------------------------------------------

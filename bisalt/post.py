@@ -19,7 +19,7 @@ def sine(trace, vdd):
     if figures["signal_bin"] != 29:
         raise measure.TraceError(f"the signal fell in bin {figures['signal_bin']}, not 29")
     return {"sndr_db": figures["sndr_db"], "sfdr_db": figures["sfdr_db"], "enob": figures["enob"],
-            "codes": len(record), "code_min": min(record), "code_max": max(record)}
+            "hd3_dbc": measure.harmonic_dbc(record, 3), "codes": len(record), "code_min": min(record), "code_max": max(record)}
 
 
 def track(folder):

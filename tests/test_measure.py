@@ -33,6 +33,13 @@ def test_spectrum_worst_spur_in_either_order():
     assert second["sfdr_db"] == pytest.approx(40.0, abs=1e-6)
 
 
+def test_third_harmonic_folded_in_either_order():
+    # 3 x 29 = 87 folds to bin 23 of 64; the second harmonic (bin 58, folded 6) must not be read
+    assert measure.harmonic_dbc(sine_record({1: 100.0, 2: 1.0, 3: 0.1}), 3) == pytest.approx(-60.0, abs=1e-6)
+    assert measure.harmonic_dbc(sine_record({1: 100.0, 2: 0.1, 3: 1.0}), 3) == pytest.approx(-40.0, abs=1e-6)
+    assert measure.harmonic_dbc(sine_record({1: 100.0, 2: 0.1, 3: 1.0}), 2) == pytest.approx(-60.0, abs=1e-6)
+
+
 def test_spectrum_ignores_dc():
     plain = measure.spectrum(sine_record({1: 100.0, 3: 1.0}))
     shifted = measure.spectrum(sine_record({1: 100.0, 3: 1.0}) + 511.5)

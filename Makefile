@@ -18,7 +18,7 @@ KIT_SPICE  := $(CELL_LIB)/spice/sky130_fd_sc_hd.spice
 VENV       := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: venv build test signoff crossings sine-corners cdac-check cdac-gds cdac-png cosim gates rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
+.PHONY: venv build test signoff crossings sine-corners transitions cdac-check cdac-gds cdac-png cosim gates rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
 
 # ------------------------------------------------------------
 # Top-level targets
@@ -150,6 +150,13 @@ SINE_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_hot_lv
 
 sine-corners: build
 	signoff sim signoff/bisalt.toml sine --corner $(SINE_CORNERS) -j 2 --out $(BUILD)/sine_corners
+
+# Transistor transition levels about codes 272, 512 and 752 beside the
+# model's, outside CI. The three ramps of a corner run side by side.
+TRANSITION_CORNERS := ss_cold,ff_hot_lv
+
+transitions: build
+	signoff sim benches/searches.toml transitions --corner $(TRANSITION_CORNERS) -j 1 --out $(BUILD)/transitions
 
 cosim-smoke: $(BUILD)/sar_ctrl_cosim.so
 	ngspice -b benches/cosim_smoke.sp | grep -E '^[a-z_]+ = '

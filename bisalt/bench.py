@@ -6,6 +6,7 @@ import dataclasses
 import json
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -184,9 +185,69 @@ def agreement_bench(folder, vdd):
             "offset_060_mv": summary["offset_060_mv"]}
 
 
+# ------------------------------------------------------------
+# Transitions about chosen codes
+# ------------------------------------------------------------
+TRANSITION_CODES = (272, 512, 752)        # where the model puts the drawn DAC's largest DNL
+TRANSITION_WIDTHS = 2                     # codes each side of the chosen one whose width is read
+RAMP_START = 4.05e-6                      # transitions.sp holds its input until 4 us
+
+
+def transitions_bench(folder, vdd):
+    parameters, _ = characterise(folder, noise=False)
+    inputs, codes = model.ramp_codes(parameters, MC_STEPS_PER_LSB)
+    levels, falls = measure.transitions(list(zip(inputs, codes)), 1, 2**measure.BITS - 1)
+    if falls:
+        raise measure.TraceError("the model's ramp codes fall back")
+    width = (levels[-1] - levels[0]) / (len(levels) - 1)
+    model_width = np.diff(levels) / width                  # codes 1 to 1022
+
+    base = open(spice.assemble("transitions.sp", folder)).read()
+    jobs = []
+    for centre in TRANSITION_CODES:
+        region = os.path.join(folder, f"code_{centre}")
+        os.makedirs(region, exist_ok=True)
+        text, found = re.subn(r"^\.param ramp_centre = .*$", f".param ramp_centre = {levels[centre - 1]:.9g}",
+                              base, flags=re.M)
+        if found != 1:
+            raise spice.SpiceError("transitions.sp has no ramp_centre parameter")
+        path = os.path.join(region, "transitions.sp")
+        with open(path, "w") as handle:
+            handle.write(text)
+        jobs.append((path, region))
+    spice.run_together(jobs)
+
+    figures = {}
+    rows = []
+    for centre, (_, region) in zip(TRANSITION_CODES, jobs):
+        trace = measure.read_trace(os.path.join(region, "trace.txt"))
+        pairs = [(measure.input_at(trace, when - measure.SAMPLE_TO_VALID), code)
+                 for when, code in measure.codes_at_valid(trace, vdd)
+                 if when - measure.SAMPLE_TO_VALID > RAMP_START]
+        first, last = centre - TRANSITION_WIDTHS, centre + TRANSITION_WIDTHS
+        found, falls = measure.transitions(pairs, first, last + 1)
+        widths = np.diff(found) / width
+        figures[f"falls_{centre}"] = falls
+        for code, ours in zip(range(first, last + 1), widths):
+            theirs = model_width[code - 1]
+            figures[f"width_{code}_lsb"] = ours
+            figures[f"model_width_{code}_lsb"] = theirs
+            rows.append((code, ours, theirs))
+    transistor_dnl = np.array([ours - 1 for _, ours, _ in rows])
+    model_dnl = np.array([theirs - 1 for _, _, theirs in rows])
+    with open(os.path.join(folder, "transitions.txt"), "w") as handle:
+        handle.write(f"# code, width on the transistors and in the model (LSB of {width * 1e3:.4f} mV)\n")
+        handle.writelines(f"{code} {ours:.4f} {theirs:.4f}\n" for code, ours, theirs in rows)
+    figures.update({"dnl_worst_lsb": measure.worst(transistor_dnl),
+                    "model_dnl_worst_lsb": measure.worst(model_dnl),
+                    "missing_codes": int(np.count_nonzero(transistor_dnl <= -1 + 1e-9)),
+                    "model_lsb_mv": width * 1e3})
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Command benches of the bisalt model")
-    parser.add_argument("bench", choices=["model", "model_mc", "agreement"])
+    parser.add_argument("bench", choices=["model", "model_mc", "agreement", "transitions"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args(argv)
     if not arguments.dir:
@@ -194,6 +255,8 @@ def main(argv=None):
     try:
         if arguments.bench == "model":
             figures = sine_bench(arguments.dir)
+        elif arguments.bench == "transitions":
+            figures = transitions_bench(arguments.dir, float(os.environ["SIGNOFF_VDD"]))
         elif arguments.bench == "model_mc":
             figures = monte_carlo_bench(arguments.dir)
         else:

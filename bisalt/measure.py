@@ -279,6 +279,32 @@ def linearity(codes):
 
 
 # ------------------------------------------------------------
+# transitions of a slow ramp
+# ------------------------------------------------------------
+
+def transitions(levels_codes, first, last):
+    """Transition levels of codes first to last from (input, code) pairs of a slow rising ramp.
+
+    A transition lies halfway between the last input below the code and the
+    first input at or above it. A code that never appears shares its
+    transition with the next, so its width is zero.
+    """
+    inputs = np.array([level for level, _ in levels_codes])
+    codes = np.array([code for _, code in levels_codes])
+    if np.any(np.diff(inputs) <= 0):
+        raise TraceError("the ramp's inputs do not rise")
+    falls = int(np.count_nonzero(np.diff(codes) < 0))
+    found = []
+    for code in range(first, last + 1):
+        above = np.flatnonzero(codes >= code)
+        if above.size == 0 or above[0] == 0:
+            raise TraceError(f"the ramp does not cross into code {code}")
+        index = above[0]
+        found.append((inputs[index - 1] + inputs[index]) / 2)
+    return np.array(found), falls
+
+
+# ------------------------------------------------------------
 # wake-up
 # ------------------------------------------------------------
 

@@ -92,16 +92,32 @@ def assemble(deck, folder, cells=CELLS):
 
 def run(path, folder):
     """Runs one deck in batch mode and returns its printed figures."""
-    log = os.path.splitext(path)[0] + ".log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
+    return run_together([(path, folder)])[0]
+
+
+def run_together(jobs):
+    """Runs (deck, folder) pairs side by side, one ngspice each, and returns their figures in order."""
+    started = []
+    for path, folder in jobs:
+        log = os.path.splitext(path)[0] + ".log"
+        handle = open(log, "w")
+        started.append((path, log, handle, subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=handle,
+                                                            stderr=subprocess.STDOUT)))
+    results = []
+    for path, log, handle, process in started:
+        process.wait()
+        handle.close()
+        results.append((path, log, process.returncode))
+    return [_figures(path, log, returncode) for path, log, returncode in results]
+
+
+def _figures(path, log, returncode):
     with open(log) as handle:
         text = handle.read()
     errors = [line for line in text.splitlines()
               if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
+    if returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {returncode}"
         raise SpiceError(f"{os.path.basename(path)}: {detail} (log {log})")
     figures = {}
     for line in text.splitlines():

@@ -4,8 +4,10 @@
 # ------------------------------------------------------------
 """Runs a bench of signoff/bisalt.toml with every tolerance of its deck halved.
 
-    python3 scripts/half_tolerance.py BENCH CORNER
+    python3 scripts/half_tolerance.py BENCH CORNER [CONFIG]
 
+CONFIG is signoff/bisalt.toml unless given; a command bench may stand in
+another configuration, such as benches/searches.toml.
 The deck is copied to build/half/benches with reltol, abstol, vntol and chgtol
 halved on each option line, beside links to cells/ and benches/include, so its
 relative includes still resolve. A copy of the configuration points the bench
@@ -49,16 +51,17 @@ def deck_folder(name):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__, file=sys.stderr)
         return 2
     bench, corner = argv[1], argv[2]
-    config_path = os.path.join(ROOT, "signoff", "bisalt.toml")
+    config_name = argv[3] if len(argv) == 4 else "signoff/bisalt.toml"
+    config_path = os.path.join(ROOT, config_name)
     config = open(config_path).read()
     deck_line = re.search(r'^name\s*=\s*"' + re.escape(bench) + r'"\s*\ndeck\s*=\s*"([^"]+)"', config, re.M)
     command_line = re.search(r'^name\s*=\s*"' + re.escape(bench) + r'"\s*\ncommand\s*=', config, re.M)
     if command_line:
-        return command_bench(bench, corner)
+        return command_bench(bench, corner, config_name)
     if not deck_line:
         print(f"no deck bench named {bench} in {config_path}", file=sys.stderr)
         return 2
@@ -84,7 +87,7 @@ def main(argv):
                             "--corner", corner, "--out", os.path.relpath(out, ROOT)], cwd=ROOT)
 
 
-def command_bench(bench, corner):
+def command_bench(bench, corner, config_name):
     """A command bench with every deck of benches/ halved."""
     benches = deck_folder("command_benches")
     for name in sorted(os.listdir(os.path.join(ROOT, "benches"))):
@@ -94,7 +97,7 @@ def command_bench(bench, corner):
                 handle.write(text)
     out = os.path.join(HALF, f"out_{bench}_{corner}")
     environment = dict(os.environ, BISALT_BENCHES=benches)
-    return subprocess.call(["signoff", "sim", "signoff/bisalt.toml", bench, "--corner", corner, "-j", "3",
+    return subprocess.call(["signoff", "sim", config_name, bench, "--corner", corner, "-j", "3",
                             "--out", os.path.relpath(out, ROOT)], cwd=ROOT, env=environment)
 
 

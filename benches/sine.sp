@@ -19,7 +19,7 @@ Vinn       vinn_src 0  sin(0.6 {-peak} {fin})
 
 Xdut vinp vinn vref vcm clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd 0 bisalt
 
-.save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(vinp_src) v(vinn_src) v(vdd) v(vref_src) i(Vdd) i(Vref)
+.save v(xdut.xcore.top_p) v(xdut.xcore.top_n) v(xdut.sample) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(vinp_src) v(vinn_src) v(vdd) v(vref_src) i(Vdd) i(Vref)
 * tolerance for the floating top plates, checked by a run at half of it
 .option reltol=1e-4
 * KLU, and bypass of devices whose terminal voltages moved less than the
@@ -40,6 +40,7 @@ meas tran reference_level find v(vref_src) at=10u
 let power_uw = -(supply_avg*supply_level + reference_avg*reference_level)*1e6
 echo "power_uw = $&power_uw"
 let vin_diff = v(vinp_src) - v(vinn_src)
+wrdata plates.txt v(xdut.xcore.top_p) v(xdut.xcore.top_n) v(xdut.sample)
 wrdata trace.txt v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) vin_diff
 .endc
 .end

@@ -143,16 +143,53 @@ def spectrum(codes):
     return {"sndr_db": sndr, "sfdr_db": sfdr, "enob": (sndr - 1.76) / 6.02, "signal_bin": signal_bin}
 
 
-def harmonic_dbc(codes, order):
-    """Power of a harmonic of the record's signal, aliased into the first Nyquist zone (dBc)."""
-    power = power_spectrum(codes)
-    samples = len(codes)
-    signal_bin = int(np.argmax(power))
+def harmonic_amplitude(record, order, signal_bin=None):
+    """Peak amplitude of a harmonic of the signal, aliased into the first Nyquist zone.
+
+    The signal is the record's largest bin unless its bin is given, as for a
+    record of errors that holds no signal of its own.
+    """
+    values = np.asarray(record, dtype=float)
+    power = power_spectrum(values)
+    samples = values.size
+    if signal_bin is None:
+        signal_bin = int(np.argmax(power))
     folded = (order * signal_bin) % samples
     folded = min(folded, samples - folded)
     if folded in (0, signal_bin):
         raise TraceError(f"harmonic {order} of bin {signal_bin} folds onto DC or the signal")
-    return 10 * math.log10(max(power[folded], 1e-300) / power[signal_bin])
+    return 2 * math.sqrt(power[folded]) / samples
+
+
+def harmonic_dbc(record, order):
+    """The same harmonic against the signal (dBc)."""
+    values = np.asarray(record, dtype=float)
+    signal = 2 * math.sqrt(power_spectrum(values).max()) / values.size
+    return 20 * math.log10(max(harmonic_amplitude(values, order), 1e-300) / signal)
+
+
+def held_at_openings(trace, vdd, settle=15e-9):
+    """(opening time, differential top plates settle after it) for each fall of the sample net."""
+    time = trace["time"]
+    tracking = trace["v(xdut.sample)"] > vdd / 2
+    falls = np.flatnonzero(tracking[:-1] & ~tracking[1:]) + 1
+    plates = trace["v(xdut.xcore.top_p)"] - trace["v(xdut.xcore.top_n)"]
+    return [(time[fall], float(np.interp(time[fall] + settle, time, plates)))
+            for fall in falls if time[fall] + settle <= time[-1]]
+
+
+def held_for_codes(held, codes, tolerance=0.1e-6):
+    """The held sample that each (valid time, code) converted, SAMPLE_TO_VALID earlier."""
+    openings = np.array([when for when, _ in held])
+    if openings.size == 0:
+        raise TraceError("no opening of the sampling switch")
+    found = []
+    for when, _ in codes:
+        index = int(np.argmin(np.abs(openings - (when - SAMPLE_TO_VALID))))
+        if abs(openings[index] - (when - SAMPLE_TO_VALID)) > tolerance:
+            raise TraceError(f"no opening {SAMPLE_TO_VALID * 1e6:.2f} us before the code at {when * 1e6:.3f} us")
+        found.append(held[index][1])
+    return np.array(found)
 
 
 # ------------------------------------------------------------

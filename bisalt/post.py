@@ -5,21 +5,41 @@ import argparse
 import os
 import sys
 
+import numpy as np
+
 from bisalt import measure
 
 RELEASE = 0.5e-6                  # pd release in the wakeup bench, s
 
 
-def sine(trace, vdd):
-    codes = [code for _, code in measure.codes_at_valid(trace, vdd)]
-    if len(codes) < 65:
-        raise measure.TraceError(f"{len(codes)} codes, 64 after the first are needed")
-    record = codes[-64:]
+def sine(trace, vdd, plates=None):
+    conversions = measure.codes_at_valid(trace, vdd)
+    if len(conversions) < 65:
+        raise measure.TraceError(f"{len(conversions)} codes, 64 after the first are needed")
+    record = [code for _, code in conversions[-64:]]
     figures = measure.spectrum(record)
     if figures["signal_bin"] != 29:
         raise measure.TraceError(f"the signal fell in bin {figures['signal_bin']}, not 29")
+    split = {} if plates is None else held_split(plates, vdd, conversions[-64:])
     return {"sndr_db": figures["sndr_db"], "sfdr_db": figures["sfdr_db"], "enob": figures["enob"],
-            "hd3_dbc": measure.harmonic_dbc(record, 3), "codes": len(record), "code_min": min(record), "code_max": max(record)}
+            "hd3_dbc": measure.harmonic_dbc(record, 3), "hd3_lsb": measure.harmonic_amplitude(record, 3), **split,
+            "codes": len(record), "code_min": min(record), "code_max": max(record)}
+
+
+def held_split(plates, vdd, conversions):
+    """Third harmonic of the held samples and what the conversion adds to them (LSB of the codes).
+
+    The conversion's share is the third harmonic of the codes less their
+    straight-line fit to the held samples.
+    """
+    held = measure.held_for_codes(measure.held_at_openings(plates, vdd), conversions)
+    codes = np.array([code for _, code in conversions], dtype=float)
+    gain, offset = np.polyfit(held, codes, 1)
+    return {"held_sfdr_db": measure.spectrum(held)["sfdr_db"],
+            "held_hd3_lsb": measure.harmonic_amplitude(gain * held, 3),
+            "conversion_hd3_lsb": measure.harmonic_amplitude(codes - (gain * held + offset), 3,
+                                                             measure.spectrum(codes)["signal_bin"]),
+            "held_gain_codes_per_v": gain}
 
 
 def track(folder):
@@ -67,7 +87,10 @@ def main(argv=None):
             figures = track(arguments.dir)
         else:
             trace = measure.read_trace(os.path.join(arguments.dir, "trace.txt"))
-            figures = {"sine": sine, "static": static, "wakeup": wakeup}[arguments.bench](trace, arguments.vdd)
+            if arguments.bench == "sine":
+                figures = sine(trace, arguments.vdd, measure.read_trace(os.path.join(arguments.dir, "plates.txt")))
+            else:
+                figures = {"static": static, "wakeup": wakeup}[arguments.bench](trace, arguments.vdd)
     except measure.TraceError as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1

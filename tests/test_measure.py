@@ -233,6 +233,51 @@ def test_table_needs_whole_rows(tmp_path):
         measure.read_table(tmp_path / "table.txt", 2, rows=50)
 
 
+def write_plates(path, openings, held, vdd=1.8):
+    """Sample net falling at each opening, with the top plates at +held/2 and -held/2 after it."""
+    rows = []
+    for index, (opening, value) in enumerate(zip(openings, held)):
+        previous = held[index - 1] if index else 0.0
+        for time, level, difference in ((opening - 20e-9, vdd, previous), (opening, vdd, previous),
+                                        (opening + 1e-9, 0.0, value), (opening + 500e-9, 0.0, value)):
+            rows.append((time, 0.6 + difference / 2, 0.6 - difference / 2, level))
+    with open(path, "w") as handle:
+        handle.write("time v(xdut.xcore.top_p) v(xdut.xcore.top_n) v(xdut.sample)\n")
+        handle.writelines(" ".join(f"{value:.9g}" for value in row) + "\n" for row in rows)
+
+
+def test_held_samples_paired_with_their_codes(tmp_path):
+    openings = np.array([0.2e-6, 1.2e-6, 2.2e-6])
+    write_plates(tmp_path / "plates.txt", openings, [0.3, -0.5, 0.1])
+    held = measure.held_at_openings(measure.read_trace(tmp_path / "plates.txt"), 1.8)
+    assert [value for _, value in held] == pytest.approx([0.3, -0.5, 0.1])
+    codes = [(when + measure.SAMPLE_TO_VALID, code) for when, code in zip(openings[::-1], (3, 2, 1))]
+    assert measure.held_for_codes(held, codes).tolist() == pytest.approx([0.1, -0.5, 0.3])
+    with pytest.raises(measure.TraceError, match="no opening"):
+        measure.held_for_codes(held, [(openings[0] + 2 * measure.SAMPLE_TO_VALID, 5)])
+
+
+def test_harmonic_amplitude_in_record_units():
+    record = sine_record({1: 500.0, 3: 0.4, 2: 0.7})
+    assert measure.harmonic_amplitude(record, 3) == pytest.approx(0.4, abs=1e-9)
+    assert measure.harmonic_amplitude(record, 2) == pytest.approx(0.7, abs=1e-9)
+
+    # an error record names the signal's bin, which is not its own largest
+    errors = sine_record({1: 0.01, 3: 0.4}) + 0.9 * np.sin(2 * np.pi * 5 * np.arange(64) / 64)
+    assert measure.harmonic_amplitude(errors, 3, signal_bin=29) == pytest.approx(0.4, abs=1e-9)
+
+
 def test_sine_needs_a_full_record(tmp_path):
     write_trace(tmp_path / "trace.txt")
+    write_plates(tmp_path / "plates.txt", [0.2e-6, 1.2e-6], [0.1, 0.2])
     assert post.main(["sine", "--dir", str(tmp_path), "--vdd", "1.8"]) == 1
+
+
+def test_sine_needs_its_plates(tmp_path):
+    write_trace(tmp_path / "trace.txt", codes=(5, 1000))
+    trace = measure.read_trace(tmp_path / "trace.txt")
+    with pytest.raises(measure.TraceError, match="no opening"):
+        post.held_split(measure.read_trace(tmp_path / "trace.txt") | {
+            "v(xdut.sample)": np.zeros_like(trace["time"]),
+            "v(xdut.xcore.top_p)": np.zeros_like(trace["time"]),
+            "v(xdut.xcore.top_n)": np.zeros_like(trace["time"])}, 1.8, measure.codes_at_valid(trace, 1.8))

@@ -196,18 +196,18 @@ RAMP_START = 4.05e-6                      # transitions.sp holds its input until
 def transitions_bench(folder, vdd):
     parameters, _ = characterise(folder, noise=False)
     inputs, codes = model.ramp_codes(parameters, MC_STEPS_PER_LSB)
-    levels, falls = measure.transitions(list(zip(inputs, codes)), 1, 2**measure.BITS - 1)
-    if falls:
-        raise measure.TraceError("the model's ramp codes fall back")
-    width = (levels[-1] - levels[0]) / (len(levels) - 1)
-    model_width = np.diff(levels) / width                  # codes 1 to 1022
+    top = 2**measure.BITS - 1
+    model_widths, _ = measure.code_widths(list(zip(inputs, codes)), 1, top - 1)
+    width = model_widths.mean()
+    centres = inputs[0] + np.cumsum(model_widths) - model_widths / 2 \
+        + np.count_nonzero(codes == 0) * (inputs[1] - inputs[0])
 
     base = open(spice.assemble("transitions.sp", folder)).read()
     jobs = []
     for centre in TRANSITION_CODES:
         region = os.path.join(folder, f"code_{centre}")
         os.makedirs(region, exist_ok=True)
-        text, found = re.subn(r"^\.param ramp_centre = .*$", f".param ramp_centre = {levels[centre - 1]:.9g}",
+        text, found = re.subn(r"^\.param ramp_centre = .*$", f".param ramp_centre = {centres[centre - 1]:.9g}",
                               base, flags=re.M)
         if found != 1:
             raise spice.SpiceError("transitions.sp has no ramp_centre parameter")
@@ -225,11 +225,10 @@ def transitions_bench(folder, vdd):
                  for when, code in measure.codes_at_valid(trace, vdd)
                  if when - measure.SAMPLE_TO_VALID > RAMP_START]
         first, last = centre - TRANSITION_WIDTHS, centre + TRANSITION_WIDTHS
-        found, falls = measure.transitions(pairs, first, last + 1)
-        widths = np.diff(found) / width
+        widths, falls = measure.code_widths(pairs, first, last)
         figures[f"falls_{centre}"] = falls
-        for code, ours in zip(range(first, last + 1), widths):
-            theirs = model_width[code - 1]
+        for code, ours in zip(range(first, last + 1), widths / width):
+            theirs = model_widths[code - 1] / width
             figures[f"width_{code}_lsb"] = ours
             figures[f"model_width_{code}_lsb"] = theirs
             rows.append((code, ours, theirs))

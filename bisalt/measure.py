@@ -319,26 +319,27 @@ def linearity(codes):
 # transitions of a slow ramp
 # ------------------------------------------------------------
 
-def transitions(levels_codes, first, last):
-    """Transition levels of codes first to last from (input, code) pairs of a slow rising ramp.
+def code_widths(levels_codes, first, last):
+    """Widths (input units) of codes first to last from (input, code) pairs of a uniform ramp.
 
-    A transition lies halfway between the last input below the code and the
-    first input at or above it. A code that never appears shares its
-    transition with the next, so its width is zero.
+    Each width is the code's count times the ramp's step, as in a code density
+    test, so a code that the ramp crosses twice where the codes fall back is
+    still measured whole. The ramp must reach codes below first and above last.
+    Also returns how often the codes fall back along the ramp.
     """
-    inputs = np.array([level for level, _ in levels_codes])
-    codes = np.array([code for _, code in levels_codes])
-    if np.any(np.diff(inputs) <= 0):
+    pairs = sorted(levels_codes)
+    inputs = np.array([level for level, _ in pairs], dtype=float)
+    codes = np.array([code for _, code in pairs])
+    steps = np.diff(inputs)
+    if steps.size < 2 or np.any(steps <= 0):
         raise TraceError("the ramp's inputs do not rise")
-    falls = int(np.count_nonzero(np.diff(codes) < 0))
-    found = []
-    for code in range(first, last + 1):
-        above = np.flatnonzero(codes >= code)
-        if above.size == 0 or above[0] == 0:
-            raise TraceError(f"the ramp does not cross into code {code}")
-        index = above[0]
-        found.append((inputs[index - 1] + inputs[index]) / 2)
-    return np.array(found), falls
+    step = float(np.median(steps))
+    if np.max(np.abs(steps - step)) > 0.01 * step:
+        raise TraceError("the ramp's steps are not uniform")
+    if codes.min() >= first or codes.max() <= last:
+        raise TraceError(f"the ramp covers codes {codes.min()} to {codes.max()}, not beyond {first} to {last}")
+    widths = np.array([np.count_nonzero(codes == code) * step for code in range(first, last + 1)])
+    return widths, int(np.count_nonzero(np.diff(codes) < 0))
 
 
 # ------------------------------------------------------------

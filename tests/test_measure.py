@@ -40,27 +40,26 @@ def test_third_harmonic_folded_in_either_order():
     assert measure.harmonic_dbc(sine_record({1: 100.0, 2: 0.1, 3: 1.0}), 2) == pytest.approx(-60.0, abs=1e-6)
 
 
-def test_transitions_of_a_ramp_with_a_missing_code():
+def test_code_widths_with_a_missing_code():
     # eight inputs a code; code 12 never appears and code 13 is twice as wide
     inputs = np.arange(0, 6, 0.125)
     codes = np.floor(inputs).astype(int) + 10
     codes[codes == 12] = 13
-    found, falls = measure.transitions(list(zip(inputs, codes)), 11, 15)
+    widths, falls = measure.code_widths(list(zip(inputs, codes)), 11, 14)
     assert falls == 0
-    assert np.diff(found).tolist() == pytest.approx([1.0, 0.0, 2.0, 1.0])
-    assert found[0] == pytest.approx(0.9375)
+    assert widths.tolist() == pytest.approx([1.0, 0.0, 2.0, 1.0])
 
 
-def test_transitions_count_falls_and_need_the_codes():
+def test_code_widths_count_a_code_crossed_twice():
     inputs = np.arange(0, 3, 0.25)
     codes = np.array([5, 5, 5, 5, 6, 5, 6, 6, 7, 7, 7, 7])
-    found, falls = measure.transitions(list(zip(inputs, codes)), 6, 7)
+    widths, falls = measure.code_widths(list(zip(inputs[::-1], codes[::-1])), 6, 6)
     assert falls == 1
-    assert found.tolist() == pytest.approx([0.875, 1.875])
-    with pytest.raises(measure.TraceError, match="code 8"):
-        measure.transitions(list(zip(inputs, codes)), 6, 8)
-    with pytest.raises(measure.TraceError, match="do not rise"):
-        measure.transitions(list(zip(inputs[::-1], codes)), 6, 7)
+    assert widths.tolist() == pytest.approx([0.75])
+    with pytest.raises(measure.TraceError, match="not beyond 6 to 7"):
+        measure.code_widths(list(zip(inputs, codes)), 6, 7)
+    with pytest.raises(measure.TraceError, match="not uniform"):
+        measure.code_widths(list(zip(inputs ** 2, codes)), 6, 6)
 
 
 def test_spectrum_ignores_dc():

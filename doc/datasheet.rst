@@ -14,8 +14,9 @@ for sensor readout on SKY130. The input is sampled on the top plates of two
 binary MIM capacitor arrays and converted by bidirectional single-side (BSS)
 switching. The first decision moves the MSB capacitor of the lower side from
 ground to Vref, every later decision moves one capacitor of the higher side from
-Vref to ground, and the LSB capacitor moves to Vcm for one extra decision, so the
-comparator's common mode returns to Vcm. The capacitor c5 repeats c4 and gives
+Vref to ground, and the LSB capacitor moves to Vcm for one extra decision. The
+comparator's common mode ends about 36 mV below Vcm, because c0 (120 units) is
+15.5 units short of the later moves on the other side. The capacitor c5 repeats c4 and gives
 redundancy to the decisions d0 to d4, whose errors from DAC settling and from the
 comparator's offset change along the common-mode path the later decisions
 correct. The code is offset binary with the weights 480, 256,

@@ -5,8 +5,9 @@ sensor-readout chip. The input is sampled on the top plates of a binary MIM
 capacitor DAC and converted by bidirectional single-side (BSS) switching. After
 the first decision the MSB capacitor moves once from ground to Vref on the lower
 side, every later capacitor moves once from Vref to ground on the higher side,
-and the LSB capacitor moves to Vcm for one extra decision, so the comparator's
-common mode returns to Vcm. The macro runs from one supply of 1.5 to 1.98 V and a
+and the LSB capacitor moves to Vcm for one extra decision. The comparator's
+common mode ends about 36 mV below Vcm, because c0 (120 units) is 15.5 units
+short of the later moves on the other side. The macro runs from one supply of 1.5 to 1.98 V and a
 1.2 V reference (2.4 Vpp differential full scale), and has a power-down pin with a
 fixed wake-up of 64 clock cycles. Its datasheet is doc/datasheet.rst.
 
@@ -148,7 +149,7 @@ so the DAC is the extraction of its layout. The decks are listed below.
 | benches/switch_ron.sp | on-resistance against input, with the plate capacitance from the steps giving tau |
 | benches/comparator_cm.sp | offset and 0.5 LSB delay at 0.56, 0.60, 0.73 and 0.88 V, and the delay at 0.05, 0.5, 4 and 32 LSB at 0.60 V |
 | benches/noise.sp | input-referred noise from .noise, an estimate |
-| benches/mismatch_banks.sp | model_mc only: 64 unit capacitors and 8 comparators, each its own instance, for the unit sigma and the offset's spread and change from 0.60 to 0.88 V in one kit draw |
+| benches/mismatch_banks.sp | model_mc only: 64 unit capacitors and 32 comparators, each its own instance, for the unit sigma and the offset's spread and change from 0.60 to 0.88 V in one kit draw |
 
 The model bench converts a -0.5 dBFS sine of 1857 cycles in 4096 samples, the
 coherent frequency nearest 29/64 of the sample rate, with comparator noise from
@@ -211,6 +212,13 @@ make signoff     # builds the d_cosim library, the gate netlist and the DAC layo
 make test        # the DAC generator check, the logic bench on the RTL and the pytest tests
 ```
 
+Both build a virtual environment in build/venv from requirements.txt first, and
+the Makefile puts it at the front of the PATH, so every Python command runs in
+it, signoff's post commands and command benches included. This is needed where
+the system python3 refuses pip as an externally managed environment, as
+Debian 13's does. To run `signoff sim` or a script by hand, activate it first
+(`. build/venv/bin/activate`).
+
 `.ci/run` installs what it uses and runs `make build`, `make test` and
 `make signoff`, then prints signoff/pending. `make signoff` runs the two
 configurations side by side: signoff/bisalt.toml (kind models, every row on the
@@ -228,7 +236,10 @@ doc/design_review.rst.
 | Command | What it runs |
 |---|---|
 | `make crossings` | each block's shortest bench at the nine crossing corners of benches/crossings.toml |
-| `python3 scripts/half_tolerance.py BENCH CORNER` | one bench with every tolerance of its deck halved |
+| `python3 scripts/half_tolerance.py BENCH CORNER [CONFIG]` | one bench with every tolerance of its deck halved |
+| `make sine-corners` | the whole-circuit sine at the five locked corners, with the third harmonic split between the held samples and the conversion |
+| `make transitions` | the transistor code widths about codes 272, 512 and 752 at ss_cold and ff_hot_lv beside the model's (benches/searches.toml) |
+| `PYTHONPATH=. python3 scripts/sfdr_contributions.py RUN/model_parameters.json` | the model's SNDR and SFDR with one error source removed at a time, from a model bench run |
 | `make cdac-png` | the layout picture doc/cdac_layout.png, with $PYTHON_EXE's klayout module |
 | `make gates-test`, `make reset-test`, `make cosim-smoke` | the logic bench on the gate netlist, the reset test, and a short d_cosim run |
 | `make datasheet-plots`, `python3 scripts/datasheet_table.py LABEL` | the datasheet's curves and the specification tables of the datasheet and this README, from a whole signoff run in build/signoff |

@@ -85,7 +85,7 @@ and vdd.
      - 1.2 V reference for the DAC drivers and the Vcm divider
    * - vinp, vinn
      - analog in
-     - differential input, 0 to 1.2 V on each pin, common mode Vref/2
+     - differential input, 0 to 1.2 V on each pin, common mode Vref/2; the gain is 1.8 to 3.0 % above one, so codes 0 and 1023 are reached at about -1.165 and +1.165 V differential
    * - vcm
      - analog out
      - Vref/2 for the input driver's common mode, no DC load

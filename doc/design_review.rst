@@ -486,3 +486,195 @@ half-unit step, so 8.6 mV at the first sample moves that step by about
 0.015 LSB, and the whole-circuit wakeup row covers the wake-up itself. No block
 missed a row at a crossing, so no crossing corner was added to the sign-off
 configuration.
+
+7. Code transitions near the largest DNL
+----------------------------------------
+
+``make transitions`` converts three slow ramps on the whole circuit at a corner,
+each 6.5 LSB wide about code 272, 512 or 752 at 1/8 LSB a conversion, where the
+model puts the drawn DAC's largest DNL. The bench (benches/searches.toml,
+command ``python3 -m bisalt.bench transitions``) centres each ramp on the model's
+code at that corner and reads every code's width by code density, in LSB of the
+model's mean code width, beside the model's noise-free width of the same code.
+The runs below were made on commit 5957bc6, with the extracted cdac and the
+other blocks as schematics, at reltol 1e-4. A run at ss_cold with every
+tolerance halved (``python3 scripts/half_tolerance.py transitions ss_cold
+benches/searches.toml``) gave the same widths to the last digit. No code is
+missing at either corner and no code fell back along a ramp. The transistor
+widths are read to 1/8 LSB, so they agree with the model within that step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 18 18
+
+   * - Code
+     - ss_cold, transistors
+     - ss_cold, model
+     - ff_hot_lv, transistors
+     - ff_hot_lv, model
+   * - 270
+     - 1.018
+     - 1.018
+     - 0.900
+     - 1.013
+   * - 271
+     - 0.509
+     - 0.557
+     - 0.386
+     - 0.354
+   * - 272
+     - 0.636
+     - 0.541
+     - 0.386
+     - 0.370
+   * - 273
+     - 1.018
+     - 1.018
+     - 1.029
+     - 1.013
+   * - 274
+     - 1.018
+     - 1.002
+     - 1.029
+     - 1.013
+   * - 510
+     - 1.018
+     - 1.018
+     - 1.029
+     - 1.013
+   * - 511
+     - 0.764
+     - 0.748
+     - 0.643
+     - 0.627
+   * - 512
+     - 0.764
+     - 0.732
+     - 0.643
+     - 0.627
+   * - 513
+     - 1.018
+     - 1.018
+     - 1.029
+     - 1.013
+   * - 514
+     - 0.891
+     - 1.018
+     - 1.029
+     - 0.997
+   * - 750
+     - 1.018
+     - 1.002
+     - 1.029
+     - 1.013
+   * - 751
+     - 0.509
+     - 0.557
+     - 0.386
+     - 0.370
+   * - 752
+     - 0.636
+     - 0.541
+     - 0.386
+     - 0.354
+   * - 753
+     - 1.018
+     - 1.018
+     - 1.029
+     - 1.013
+   * - 754
+     - 1.018
+     - 1.018
+     - 1.029
+     - 1.013
+
+8. The sine at every corner
+---------------------------
+
+``make sine-corners`` runs the whole-circuit sine bench at every locked corner,
+although the locked row judges tt alone. The bench now also reads the
+differential top plates 15 ns after each opening and splits the third
+harmonic of the codes into the part already in the held samples and the part
+that the conversion adds (the third harmonic of the codes less their straight
+fit to the held samples), both in LSB. The runs below were made on commit
+fc769cc, with the extracted cdac and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 14 14 16 16
+
+   * - Corner
+     - SNDR, dB
+     - SFDR, dB
+     - HD3, LSB
+     - Held HD3, LSB
+     - Added by the conversion, LSB
+     - Held-sample SFDR, dB
+   * - tt
+     - 60.16
+     - 67.22
+     - 0.215
+     - 0.069
+     - 0.151
+     - 77.11
+   * - ss_cold
+     - 60.75
+     - 66.43
+     - 0.041
+     - 0.037
+     - 0.004
+     - 69.15
+   * - ss_hot
+     - 60.04
+     - 66.92
+     - 0.222
+     - 0.140
+     - 0.083
+     - 70.95
+   * - ff_hot
+     - 57.64
+     - 65.03
+     - 0.238
+     - 0.176
+     - 0.063
+     - 69.03
+   * - ff_hot_lv
+     - 57.56
+     - 62.37
+     - 0.379
+     - 0.238
+     - 0.153
+     - 66.42
+
+The locked sine row holds at tt with 5.2 dB of margin, and the SNDR stays above
+55 dB at every corner. At ss_cold the third harmonic is 0.04 LSB. At the fast
+corners the held samples carry most of it (0.24 LSB at ff_hot_lv), and the
+conversion adds 0.06 to 0.15 LSB in nearly the same phase, about as much at tt
+as at ff_hot_lv. The parts of the switch were separated by runs of the switch
+bench at ff_hot_lv, listed below.
+
+- Tracking and the charge at opening. A run with a sine of 15.625 kHz, which the
+  plates follow with no lag (``signoff sim signoff/bisalt.toml switch_track
+  --corner ff_hot_lv --at fin=15625``), leaves the charge at opening alone. Its
+  held samples give 72.1 dB SFDR (0.12 LSB of third harmonic) against 69.0 dB
+  (0.17 LSB) at 29/64 of the sample rate, so the two share the held part.
+- Leakage and coupling through the open switch while the plate moves. The
+  switch bench now carries each top plate to vcm after the opening, in ten
+  binary steps as a conversion does, while the input goes on moving, and reads
+  the sample at the last move. At ff_hot_lv it gives 69.0 dB SFDR, against
+  67.3 dB with the plates still, and a plate moved and brought back returned
+  within 38 uV. The open switch therefore adds no bow.
+- The comparator as load. A scratch copy of the switch bench with the
+  comparator in reset on each plate and 41 fF of fixed load in place of 47 fF
+  gives 69.8 dB at ff_hot_lv, so the comparator's input does not bend the held
+  samples either.
+
+The circuit's held samples at ff_hot_lv (66.4 dB SFDR, 0.24 LSB) stay 0.07 LSB
+worse than the switch bench's. The parts not yet copied into the bench are the
+DAC's bottom-plate drivers on vref during tracking and the switch drivers' edges
+from the logic. The conversion's share is not the switch's. It comes from the
+top-plate loads that the conversion moves (the comparator's input and the DAC)
+and was not split further. Nothing was changed in the circuit for this. The
+gain of the codes is 1.8 to 3.0 % above one at the corners (gain_error row), so
+codes 0 and 1023 are reached up to 3 % inside the 2.4 V full scale, which the
+datasheet's input range states.

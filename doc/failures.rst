@@ -282,3 +282,19 @@ unless another run is named.
    The flow's two-corner session mixes the generated clocks' latencies and
    inserted a 1.72 ns delay cell on the sample path, which costs setup slack at
    the slow corner but no failure. The judge times each corner in its own session.
+
+9. Hard macro
+-------------
+
+9.1 Transitions taken at the first crossing
+   The first transition search placed each code's transition at the first
+   input that reached it. The model's noise-free ramp at ss_cold falls back 16
+   times, where the redundancy corrects d0 to d4, so the search stopped on the
+   model before any circuit ran. Code widths are now read by code density, as
+   the model's linearity is, and a test holds a ramp that crosses a code twice.
+
+9.2 Harmonic of an error record
+   The conversion's share of the sine's third harmonic was first read at the
+   harmonic of the error record's own largest bin, which is not the signal's,
+   and gave 0.10 LSB instead of 0.15 LSB at ff_hot_lv. The signal's bin is now
+   passed in, and a test holds an error record whose largest bin lies elsewhere.

@@ -12,12 +12,12 @@ CELL_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY    := $(CELL_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE  := $(CELL_LIB)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: build test signoff crossings cdac-check cdac-gds cdac-png cosim gates rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
+.PHONY: build test signoff crossings cdac-check cdac-gds cdac-png sample_switch-gds sample_switch-png cosim gates rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
 
 # ------------------------------------------------------------
 # Top-level targets
 # ------------------------------------------------------------
-build: cosim gates cdac-gds
+build: cosim gates cdac-gds sample_switch-gds
 
 test: cdac-check rtl-test
 	python3 -m pytest -q tests
@@ -25,10 +25,11 @@ test: cdac-check rtl-test
 # The configurations run side by side, and each one's output is printed whole
 # when it ends; any failure fails the target. The drawn DAC's checks take about
 # 8 CPU minutes, so it gets 1 core and the whole-circuit benches the other 7.
+# The drawn switch's checks take seconds on the same core.
 SIGNOFF_CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_CORES       := 7
 SIGNOFF_CORES_SMALL := 1
-SIGNOFF_SMALL       := cdac
+SIGNOFF_SMALL       := cdac sample_switch
 
 signoff: build
 	@mkdir -p $(BUILD)
@@ -76,6 +77,22 @@ datasheet-plots:
 # picture of the layout for the documents
 cdac-png: $(BUILD)/cdac.gds
 	$(PYTHON_EXE) scripts/cdac_png.py $< doc/cdac_layout.png
+
+# ------------------------------------------------------------
+# Sampling switch layout
+# ------------------------------------------------------------
+# Run like the DAC's: the size line is the sign of a whole run.
+sample_switch-gds: $(BUILD)/sample_switch.gds
+
+$(BUILD)/sample_switch.gds: cells/sample_switch_layout.tcl
+	mkdir -p $(BUILD)
+	rm -f $@
+	SWITCH_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) cells/sample_switch_layout.tcl < /dev/null > $(BUILD)/sample_switch_layout.log 2>&1
+	@grep -q '^sample_switch .* um$$' $(BUILD)/sample_switch_layout.log && test -f $@ \
+		|| { grep -i error $(BUILD)/sample_switch_layout.log | head -5; rm -f $@; exit 1; }
+
+sample_switch-png: $(BUILD)/sample_switch.gds
+	$(PYTHON_EXE) scripts/cdac_png.py $< doc/sample_switch_layout.png 900
 
 # ------------------------------------------------------------
 # d_cosim library

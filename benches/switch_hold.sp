@@ -11,8 +11,9 @@ sample_switch held top plate under DAC steps
 .param tsample   = 220n
 .param tstep     = 250n
 
-* Moving case sampled at 0.55 V while falling, as in the +15/16 sine example.
-.param phase_deg = {(3.14159265 + asin(0.05/amplitude) - 2*3.14159265*fin*tsample)*180/3.14159265}
+* The falling case reaches 0 V at the end of the clock edge with the sine's
+* largest slope and stays there, the lower end of the input range.
+.param slope     = {2*3.14159265*fin*amplitude}
 
 * ------------------------------------------------------------
 * Unit array, 256 kit MIM units
@@ -73,9 +74,9 @@ xdrv3    sw     0 0 vdd vdd  sw_b   sky130_fd_sc_hd__inv_4
 * Inputs through the source impedance
 * ------------------------------------------------------------
 
-vsrc_low   src_low   0  0.04
-vsrc_high  src_high  0  1.16
-vsrc_move  src_move  0  sin(0.6 {amplitude} {fin} 0 0 {phase_deg})
+vsrc_low   src_low   0  0
+vsrc_high  src_high  0  1.2
+vsrc_move  src_move  0  pwl(0 {slope*tsample} {tsample} 0)
 rin_low    src_low   in_low   {rsource}
 rin_high   src_high  in_high  {rsource}
 rin_move   src_move  in_move  {rsource}

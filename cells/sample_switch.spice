@@ -22,16 +22,24 @@
 * the NMOS leg carries the swing up to its cut-off. The PMOS stays LVT, because a
 * standard-Vt one (|Vt| near 0.9 V at ss_cold) leaves 0.85 to 0.95 V at ss_cold
 * with neither device well on.
+*
+* Junction areas and perimeters are those of the drawn diffusions.
 
 * lower part of vin, wide to conduct close to its cut-off at 1.5 V
 xmn      nd    sw    vin  bn   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.15 nf=4
-+        ad=2.9   as=4.35  pd=21.16 ps=31.74
++        ad=3.3   as=4.75  pd=21.32 ps=31.9
 * about 550 Ohm in the NMOS leg, which flattens tau over vin (1.1 ns of variation
-* at ss_cold, 2.5 ns without it) and halves the held-sample bow at the fast corners
-xrn      nd    vout  vss       sky130_fd_pr__res_high_po_1p41 l=1.2
+* at ss_cold, 2.5 ns without it) and halves the held-sample bow at the fast corners,
+* drawn in the NMOS's p-well
+xrn      nd    vout  bn        sky130_fd_pr__res_high_po_1p41 l=1.2
 * upper part of vin, as small as tau at ss_cold allows, bow about 0.25 LSB at ff_hot_lv
 xmp      vout  sw_b  vin  bp   sky130_fd_pr__pfet_01v8_lvt  w=14 l=0.35 nf=2
 +        ad=2.03  as=4.06  pd=14.58 ps=29.16
+
+* The NMOS opens first and its charge left a plate held at 0 V up to 2.9 mV below
+* ground (ff_hot), which forward-biases its drain. This MIM lifts the plate by 3 to
+* 4 mV as sw_b rises, the same on both sides.
+xcc      vout  sw_b  sky130_fd_pr__cap_mim_m3_1 w=1 l=2
 
 * ------------------------------------------------------------
 * P-well switching
@@ -62,15 +70,5 @@ xbp_inn  bp    sw    vin  vss  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15 nf=1
 * well to vdd while off, in a vdd n-well so its p+ on bp never forward-biases
 xbp_off  bp    sw    vdd  vdd  sky130_fd_pr__pfet_01v8      w=1  l=0.15 nf=1
 +        ad=0.29  as=0.29  pd=2.58  ps=2.58
-
-* ------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------
-
-* strap from the gate drains to the array top plate, 10 um of met2
-cw_vout  vout  vss  1f
-* gate lines of the main devices, 15 um each
-cw_sw    sw    vss  2f
-cw_sw_b  sw_b  vss  2f
 
 .ends sample_switch

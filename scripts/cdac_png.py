@@ -1,10 +1,13 @@
 # ------------------------------------------------------------
-# cdac_png.py  picture of the DAC layout for the documents
+# cdac_png.py  picture of a drawn layout for the documents
 # ------------------------------------------------------------
-"""Render build/cdac.gds, which cells/cdac_layout.tcl draws in Magic with the
-kit's MOS generators and painted MIM units and wires, into a small PNG.
+"""Render a GDS that a layout script draws in Magic, such as build/cdac.gds,
+into a small PNG.
 
-Usage: $PYTHON_EXE scripts/cdac_png.py build/cdac.gds doc/cdac_layout.png
+Usage: $PYTHON_EXE scripts/cdac_png.py build/cdac.gds doc/cdac_layout.png [WIDTH]
+
+With a width in pixels the height follows the layout's aspect ratio;
+without one the picture is 1000 x 820, the DAC's.
 """
 import sys
 
@@ -13,6 +16,7 @@ import klayout.lay as lay
 
 # GDS layer: fill colour, dither pattern
 LAYERS = {
+    (64, 18): (0xe8e0c0, 2),   # deep nwell
     (64, 20): (0xd8d8ff, 2),   # nwell
     (65, 20): (0x00a000, 1),   # diffusion
     (66, 20): (0xd00000, 1),   # poly
@@ -24,7 +28,7 @@ LAYERS = {
 }
 
 
-def main(source, target):
+def main(source, target, width=None):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -43,8 +47,12 @@ def main(source, target):
         layer.next()
 
     view.zoom_fit()
-    view.save_image(target, 1000, 820)
+    if width is None:
+        view.save_image(target, 1000, 820)
+    else:
+        box = view.cellview(0).layout().top_cell().dbbox()
+        view.save_image(target, int(width), int(int(width) * box.height() / box.width()))
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:4])

@@ -18,12 +18,12 @@ KIT_SPICE  := $(CELL_LIB)/spice/sky130_fd_sc_hd.spice
 VENV       := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: venv build test signoff crossings sine-corners transitions cdac-check cdac-gds cdac-png cosim gates rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
+.PHONY: venv build test signoff crossings sine-corners transitions cdac-check cdac-gds cdac-png sample_switch-gds sample_switch-png cosim gates rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
 
 # ------------------------------------------------------------
 # Top-level targets
 # ------------------------------------------------------------
-build: venv cosim gates cdac-gds
+build: venv cosim gates cdac-gds sample_switch-gds
 
 test: venv cdac-check rtl-test
 	python3 -m pytest -q tests
@@ -31,10 +31,11 @@ test: venv cdac-check rtl-test
 # The configurations run side by side, and each one's output is printed whole
 # when it ends; any failure fails the target. The drawn DAC's checks take about
 # 8 CPU minutes, so it gets 1 core and the whole-circuit benches the other 7.
+# The drawn switch's checks take seconds on the same core.
 SIGNOFF_CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_CORES       := 7
 SIGNOFF_CORES_SMALL := 1
-SIGNOFF_SMALL       := cdac
+SIGNOFF_SMALL       := cdac sample_switch
 
 signoff: build
 	@mkdir -p $(BUILD)
@@ -91,6 +92,22 @@ datasheet-plots:
 # picture of the layout for the documents
 cdac-png: $(BUILD)/cdac.gds
 	$(PYTHON_EXE) scripts/cdac_png.py $< doc/cdac_layout.png
+
+# ------------------------------------------------------------
+# Sampling switch layout
+# ------------------------------------------------------------
+# Run like the DAC's: the size line is the sign of a whole run.
+sample_switch-gds: $(BUILD)/sample_switch.gds
+
+$(BUILD)/sample_switch.gds: cells/sample_switch_layout.tcl
+	mkdir -p $(BUILD)
+	rm -f $@
+	SWITCH_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) cells/sample_switch_layout.tcl < /dev/null > $(BUILD)/sample_switch_layout.log 2>&1
+	@grep -q '^sample_switch .* um$$' $(BUILD)/sample_switch_layout.log && test -f $@ \
+		|| { grep -i error $(BUILD)/sample_switch_layout.log | head -5; rm -f $@; exit 1; }
+
+sample_switch-png: $(BUILD)/sample_switch.gds
+	$(PYTHON_EXE) scripts/cdac_png.py $< doc/sample_switch_layout.png 900
 
 # ------------------------------------------------------------
 # d_cosim library

@@ -12,23 +12,24 @@ CELL_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY    := $(CELL_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE  := $(CELL_LIB)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: build test signoff crossings cdac-check cdac-gds cdac-png cosim gates rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
+.PHONY: build test signoff crossings cdac-check cdac-gds cdac-png comparator-gds comparator-png cosim gates rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
 
 # ------------------------------------------------------------
 # Top-level targets
 # ------------------------------------------------------------
-build: cosim gates cdac-gds
+build: cosim gates cdac-gds comparator-gds
 
 test: cdac-check rtl-test
 	python3 -m pytest -q tests
 
 # The configurations run side by side, and each one's output is printed whole
 # when it ends; any failure fails the target. The drawn DAC's checks take about
-# 8 CPU minutes, so it gets 1 core and the whole-circuit benches the other 7.
+# 8 CPU minutes and the drawn comparator's about 7, so each gets 1 core and the
+# whole-circuit benches get 7.
 SIGNOFF_CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_CORES       := 7
 SIGNOFF_CORES_SMALL := 1
-SIGNOFF_SMALL       := cdac
+SIGNOFF_SMALL       := cdac comparator
 
 signoff: build
 	@mkdir -p $(BUILD)
@@ -69,13 +70,28 @@ $(BUILD)/cdac.gds: cells/cdac_layout.tcl cells/gen_cdac.py
 	@grep -q '^cdac .* um$$' $(BUILD)/cdac_layout.log && test -f $@ \
 		|| { grep -i error $(BUILD)/cdac_layout.log | head -5; rm -f $@; exit 1; }
 
+# ------------------------------------------------------------
+# Comparator layout
+# ------------------------------------------------------------
+comparator-gds: $(BUILD)/comparator.gds
+
+$(BUILD)/comparator.gds: cells/comparator_layout.tcl
+	mkdir -p $(BUILD)
+	rm -f $@
+	COMPARATOR_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) cells/comparator_layout.tcl < /dev/null > $(BUILD)/comparator_layout.log 2>&1
+	@grep -q '^comparator .* um$$' $(BUILD)/comparator_layout.log && test -f $@ \
+		|| { grep -i error $(BUILD)/comparator_layout.log | head -5; rm -f $@; exit 1; }
+
+comparator-png: $(BUILD)/comparator.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/comparator_layout.png 500
+
 # datasheet curves from the whole signoff run in build/signoff
 datasheet-plots:
 	PYTHONPATH=. python3 scripts/datasheet_plots.py $(BUILD)/signoff/bisalt doc
 
 # picture of the layout for the documents
 cdac-png: $(BUILD)/cdac.gds
-	$(PYTHON_EXE) scripts/cdac_png.py $< doc/cdac_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/cdac_layout.png 1000
 
 # ------------------------------------------------------------
 # d_cosim library

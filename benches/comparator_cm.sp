@@ -157,6 +157,16 @@ let shift = $results[8] - $results[4]
 let shift_abs = abs(shift)
 echo "offset_shift_mv = $&shift"
 echo "offset_shift_abs_mv = $&shift_abs"
+
+* Largest offset over the four common modes, which is the systematic offset when there is no mismatch
+let abs_056 = abs($results[2])
+let abs_060 = abs($results[4])
+let abs_073 = abs($results[6])
+let abs_088 = abs($results[8])
+let abs_low = (abs_056 + abs_060 + abs(abs_056 - abs_060))/2
+let abs_high = (abs_073 + abs_088 + abs(abs_073 - abs_088))/2
+let abs_max = (abs_low + abs_high + abs(abs_low - abs_high))/2
+echo "offset_abs_max_mv = $&abs_max"
 .endc
 
 .end

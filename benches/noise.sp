@@ -70,6 +70,17 @@ lxp   xnz.xp 0    1
 lxn   xnz.xn 0    1
 
 * ------------------------------------------------------------
+* Pair replica
+* ------------------------------------------------------------
+* The hand estimate needs the pair's gm, which an extracted netlist does not name. The replica is one
+* side of the pair (xinp of the comparator's netlist, kept equal to it by hand) on its own sources,
+* which the control section sets to the voltages of the pair, one operating point at a time.
+vrg   rg 0 0.6
+vrd   rd 0 0
+vrs   rs 0 1
+xrep  rd rg rs rs sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 as=4.64 ad=2.32 ps=34.32 pd=17.16
+
+* ------------------------------------------------------------
 * Reset copy
 * ------------------------------------------------------------
 * clkc low, for the input capacitance that the DAC sees while it settles
@@ -79,12 +90,15 @@ xbrclk rclka 0 0 vdd vdd rclkc sky130_fd_sc_hd__buf_2
 xrs   rp rn rclkc routp routn vdd 0 comparator
 xrlp  routp 0 0 vdd vdd rbufp sky130_fd_sc_hd__buf_1
 xrln  routn 0 0 vdd vdd rbufn sky130_fd_sc_hd__buf_1
-vrp   rp 0 dc 0.6 ac 1
-vrn   rn 0 dc 0.6 ac 1 180
+* 1 Ohm in series keeps the ideal sources from closing a loop through the extracted netlist's
+* coupling capacitors, where the transient's first time point failed to converge
+vrp   rps 0 dc 0.6 ac 1
+vrn   rns 0 dc 0.6 ac 1 180
+rrp   rps rp 1
+rrn   rns rn 1
 
 .control
-save v(xtr.dp) v(xtr.dn) v(xtr.xp) v(xtr.xn)
-+ @m.xtr.xinp.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xtr.xinn.msky130_fd_pr__pfet_01v8_lvt[gm]
+save v(xtr.dp) v(xtr.dn) v(xtr.xp) v(xtr.xn) v(tp) v(tn) v(xtr.tail)
 tran 10p 40n
 
 * ------------------------------------------------------------
@@ -111,9 +125,38 @@ if abs(latch_diff) gt 3m
   echo "error: latch nodes differ by $&latch_diff V at the end of integration"
   quit 1
 end
-let gm_pair = (@m.xtr.xinp.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xtr.xinn.msky130_fd_pr__pfet_01v8_lvt[gm])/2
-meas tran gm_area integ gm_pair from=$&tstart to=$&tend
 let t_int = tend - tstart
+
+* ------------------------------------------------------------
+* Pair gm across the window
+* ------------------------------------------------------------
+* The replica takes the mean gate and drain voltages of the two sides and the tail voltage at 11
+* times across the window, and its gm is integrated by the trapezoid rule.
+let gate_mean = (v(tp) + v(tn))/2
+let drain_mean = (v(xtr.dp) + v(xtr.dn))/2
+let step_at = 0
+set gm_sum = 0
+repeat 11
+  setplot tran1
+  let t_at = tstart + step_at*t_int/10
+  meas tran gate_at find gate_mean at=$&t_at
+  meas tran drain_at find drain_mean at=$&t_at
+  meas tran tail_at find v(xtr.tail) at=$&t_at
+  let weight = 1 - 0.5*((step_at eq 0) | (step_at eq 10))
+  set weight_value = "$&weight"
+  set gate_value = "$&gate_at"
+  set drain_value = "$&drain_at"
+  set tail_value = "$&tail_at"
+  let step_at = step_at + 1
+  alter vrg dc = $gate_value
+  alter vrd dc = $drain_value
+  alter vrs dc = $tail_value
+  op
+  let gm_weighted = $gm_sum + $weight_value*@m.xrep.msky130_fd_pr__pfet_01v8_lvt[gm]
+  set gm_sum = "$&gm_weighted"
+end
+setplot tran1
+let gm_area = $gm_sum*t_int/10
 let band = 1/(2*t_int)
 let vmid = vtrip/2
 let gain = gain_diff/vd_tran
@@ -143,16 +186,24 @@ if (ip lt 0.1u) | (abs(ip - in) gt 0.01*ip)
   echo "error: pair currents unbalanced or off, $&ip A and $&in A"
   quit 1
 end
-let gm_held = @m.xnz.xinp.msky130_fd_pr__pfet_01v8_lvt[gm]
+let held_drain = v(xnz.dp)
+let held_tail = v(xnz.tail)
 set ip_value = "$&ip"
-set gm_held_value = "$&gm_held"
 set tkelvin_value = "$&tkelvin"
+set held_drain_value = "$&held_drain"
+set held_tail_value = "$&held_tail"
+alter vrg dc = 0.6
+alter vrd dc = $held_drain_value
+alter vrs dc = $held_tail_value
+op
+let gm_held = @m.xrep.msky130_fd_pr__pfet_01v8_lvt[gm]
+set gm_held_value = "$&gm_held"
 
 * ------------------------------------------------------------
 * Noise
 * ------------------------------------------------------------
 noise v(xnz.dp, xnz.dn) vhp dec 20 10k $band_value
-setplot noise2
+* the integrated noise is the current plot after the analysis
 let input_noise_mv = 1e3*inoise_total
 if input_noise_mv le 0
   echo "error: no noise figure"
@@ -164,8 +215,8 @@ end
 * ------------------------------------------------------------
 * Over the window each side collects a noise charge of variance 2kT*gamma*integral(gm dt)
 * against a signal charge of vin*integral(gm dt), so the input-referred variance is
-* 4kT*gamma/integral(gm dt), with gamma 2/3. The integral comes from the pair's own gm in
-* the transient copy. The realized gain times c_int is smaller than the integral, because the
+* 4kT*gamma/integral(gm dt), with gamma 2/3. The integral comes from the replica's gm along
+* the transient copy's window. The realized gain times c_int is smaller than the integral, because the
 * pair's output conductance and the latch PMOS take part of the differential charge before the
 * window closes. They take the same share of the noise charge, so that loss must not be
 * counted against the signal alone.
@@ -204,6 +255,10 @@ echo "gm_integral_ff = $&gm_integral_ff"
 echo "gm_window_ns = $&gm_window_ns"
 echo "cin_eval_ff = $&cin_eval_ff"
 echo "cin_reset_ff = $&cin_reset_ff"
+let pair_current_ua = 1e6*$ip_value
+let pair_gm_over_id = $gm_held_value/$ip_value
+echo "pair_current_ua = $&pair_current_ua"
+echo "pair_gm_over_id = $&pair_gm_over_id"
 .endc
 
 .end

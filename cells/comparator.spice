@@ -7,38 +7,48 @@
 * ------------------------------------------------------------
 * Clock inversion
 * ------------------------------------------------------------
-* clkb is low while clkc is high, which turns the tail on for evaluation
-xckn  clkb clkc vss  vss  sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88 $ light load, the tail and four reset gates
-xckp  clkb clkc vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.3  l=0.15 as=0.38 ad=0.38 ps=3.18 pd=3.18 $ twice the NMOS for a centred threshold
+* clkb is low while clkc is high, which turns the tail on for evaluation. Each device is drawn as two
+* mirrored halves, so clkb leaves on the centre line and loads xp and xn alike. The NMOS halves are
+* of the least width, 0.42 um.
+xckn  clkb clkc vss  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.84 pd=2.84 $ light load, the tail and four reset gates
+xckp  clkb clkc vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.3  l=0.15 as=0.38 ad=0.38 ps=3.76 pd=3.76 $ as first sized, 1.5 times the NMOS
 
 * ------------------------------------------------------------
 * Tail and input pair
 * ------------------------------------------------------------
-* The tail is kept narrow and long so that it limits the current and holds the pair in moderate
-* inversion at the 0.6 V common mode. A wide tail puts the pair in strong inversion there and
-* the noise at ss, 1.5 V, 85 C rises from 0.35 to 0.54 mV, while the 0.88 V case resolves in a third of the high phase either way.
-xtail tail clkb vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.6  as=0.12 ad=0.12 ps=1.42 pd=1.42 $ about 7.5 uA at ss, 1.5 V, 85 C
-xinp  dp   inp  tail tail sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ lvt with well on source for the 0.88 V common mode, about 5 fF at the gate
-xinn  dn   inn  tail tail sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to xinp
+* The tail is long so that it sets the current. At the 0.6 V common mode the pair is in moderate
+* inversion at the slow corners only: at the noise bench's held point each side carries 8.1 uA at a
+* gm/Id of 12.9 at ss, 1.5 V, 85 C, and 29 uA at 8.4, near strong inversion, at ff, 1.98 V, 85 C.
+* The tail is twice its first width because the drawn cell's tail node carries about 17 fF (the
+* pair's n-well and wiring), with which the first width took 21 ns to decide at ss, 1.5 V, 0 C.
+* The pair has four times its first area, which about halves its share of the offset, for about
+* 13 fF more Cp. Its length stays at 0.35 um, where the lvt's threshold leaves room for the 0.88 V
+* common mode: a 0.7 um or a standard-threshold pair did not decide there at ss, 1.5 V, 0 C. It is
+* drawn as a cross-quad of two-finger units, so nf and the junctions follow the drawing.
+xtail tail clkb vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.6  as=0.24 ad=0.24 ps=2.84 pd=2.84 $ about 16 uA at ss, 1.5 V, 85 C
+xinp  dp   inp  tail tail sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 nf=4 as=4.64 ad=2.32 ps=34.32 pd=17.16 $ lvt with well on source for the 0.88 V common mode, about 21 fF at the input in reset
+xinn  dn   inn  tail tail sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 nf=4 as=4.64 ad=2.32 ps=34.32 pd=17.16 $ matched to xinp
 
 * ------------------------------------------------------------
 * Integration nodes
 * ------------------------------------------------------------
-xcdp  vss  dp   sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ sets the integration time and the noise, bottom plate c0 on vss
+xcdp  vss  dp   sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ sets the integration time and the noise, top plate on vss
 xcdn  vss  dn   sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ matched to xcdp
 
 * ------------------------------------------------------------
 * Regenerative latch
 * ------------------------------------------------------------
-xcpp  xp   xn   dp   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ turns on near 0.75 V on dp, which ends integration
-xcpn  xn   xp   dn   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to xcpp
+* The latch PMOS set nearly all of the offset that the pair leaves. At four times their first width
+* their share falls from 3.7 to about 2.7 mV at ss, 1.5 V, 0 C, for 1.5 ns more decision time there.
+xcpp  xp   xn   dp   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ turns on near 0.75 V on dp, which ends integration
+xcpn  xn   xp   dn   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to xcpp
 xcnp  xp   xn   vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum length for regeneration speed
 xcnn  xn   xp   vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to xcnp
 
 * ------------------------------------------------------------
 * Reset switches
 * ------------------------------------------------------------
-xrdp  dp   clkb vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, empties 13 fF well within the low phase
+xrdp  dp   clkb vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, empties the 35 fF of dp well within the low phase
 xrdn  dn   clkb vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
 xrxp  xp   clkb vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
 xrxn  xn   clkb vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum
@@ -64,13 +74,5 @@ xo2pa outn resetb vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.24 ad=0
 xo2pb outn outp vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ mirror of xo1pb
 xo2na outn resetb sn vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ mirror of xo1na
 xo2nb sn   outp vss  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ mirror of xo1nb
-
-* ------------------------------------------------------------
-* Estimated wire and well loads
-* ------------------------------------------------------------
-cwclkb clkb vss 1.5f $ clock line across the tail and the four reset gates
-cwtail tail vss 3f   $ common source wire and the pair's n-well to substrate
-cwoutp outp vss 1f   $ output wire to the cell edge
-cwoutn outn vss 1f   $ output wire to the cell edge
 
 .ends comparator

@@ -1,10 +1,10 @@
 # ------------------------------------------------------------
-# cdac_png.py  picture of the DAC layout for the documents
+# layout_png.py  picture of a drawn layout for the documents
 # ------------------------------------------------------------
-"""Render build/cdac.gds, which cells/cdac_layout.tcl draws in Magic with the
-kit's MOS generators and painted MIM units and wires, into a small PNG.
+"""Render a GDS drawn by one of the layout scripts into a small PNG, at the
+given width in pixels and the layout's own aspect ratio.
 
-Usage: $PYTHON_EXE scripts/cdac_png.py build/cdac.gds doc/cdac_layout.png
+Usage: $PYTHON_EXE scripts/layout_png.py build/cdac.gds doc/cdac_layout.png [WIDTH]
 """
 import sys
 
@@ -16,6 +16,7 @@ LAYERS = {
     (64, 20): (0xd8d8ff, 2),   # nwell
     (65, 20): (0x00a000, 1),   # diffusion
     (66, 20): (0xd00000, 1),   # poly
+    (67, 20): (0x909090, 3),   # li
     (68, 20): (0x3050ff, 2),   # met1
     (69, 20): (0xd000d0, 2),   # met2
     (70, 20): (0x00b0b0, 3),   # met3
@@ -24,7 +25,8 @@ LAYERS = {
 }
 
 
-def main(source, target):
+def main(source, target, width=1000):
+    width = int(width)
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -42,9 +44,11 @@ def main(source, target):
         view.set_layer_properties(layer, properties)
         layer.next()
 
+    box = view.cellview(0).layout().top_cell().dbbox()
+    height = int(round(width * box.height() / box.width() * 1.04))
     view.zoom_fit()
-    view.save_image(target, 1000, 820)
+    view.save_image(target, width, height)
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:4])

@@ -18,24 +18,25 @@ KIT_SPICE  := $(CELL_LIB)/spice/sky130_fd_sc_hd.spice
 VENV       := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: venv build test signoff crossings sine-corners transitions cdac-check cdac-gds cdac-png sample_switch-gds sample_switch-png cosim gates rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
+.PHONY: venv build test signoff crossings sine-corners transitions cdac-check cdac-gds cdac-png comparator-gds comparator-png sample_switch-gds sample_switch-png cosim gates rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
 
 # ------------------------------------------------------------
 # Top-level targets
 # ------------------------------------------------------------
-build: venv cosim gates cdac-gds sample_switch-gds
+build: venv cosim gates cdac-gds comparator-gds sample_switch-gds
 
 test: venv cdac-check rtl-test
 	python3 -m pytest -q tests
 
 # The configurations run side by side, and each one's output is printed whole
 # when it ends; any failure fails the target. The drawn DAC's checks take about
-# 8 CPU minutes, so it gets 1 core and the whole-circuit benches the other 7.
-# The drawn switch's checks take seconds on the same core.
+# 8 CPU minutes and the drawn comparator's about 7, so each gets 1 core, as
+# does the drawn switch, whose checks take seconds. The whole-circuit benches
+# get 6.
 SIGNOFF_CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIGNOFF_CORES       := 7
+SIGNOFF_CORES       := 6
 SIGNOFF_CORES_SMALL := 1
-SIGNOFF_SMALL       := cdac sample_switch
+SIGNOFF_SMALL       := cdac comparator sample_switch
 
 signoff: build
 	@mkdir -p $(BUILD)
@@ -85,13 +86,28 @@ $(BUILD)/cdac.gds: cells/cdac_layout.tcl cells/gen_cdac.py
 	@grep -q '^cdac .* um$$' $(BUILD)/cdac_layout.log && test -f $@ \
 		|| { grep -i error $(BUILD)/cdac_layout.log | head -5; rm -f $@; exit 1; }
 
+# ------------------------------------------------------------
+# Comparator layout
+# ------------------------------------------------------------
+comparator-gds: $(BUILD)/comparator.gds
+
+$(BUILD)/comparator.gds: cells/comparator_layout.tcl
+	mkdir -p $(BUILD)
+	rm -f $@
+	COMPARATOR_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) cells/comparator_layout.tcl < /dev/null > $(BUILD)/comparator_layout.log 2>&1
+	@grep -q '^comparator .* um$$' $(BUILD)/comparator_layout.log && test -f $@ \
+		|| { grep -i error $(BUILD)/comparator_layout.log | head -5; rm -f $@; exit 1; }
+
+comparator-png: $(BUILD)/comparator.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/comparator_layout.png 500
+
 # datasheet curves from the whole signoff run in build/signoff
 datasheet-plots:
 	PYTHONPATH=. python3 scripts/datasheet_plots.py $(BUILD)/signoff/bisalt doc
 
 # picture of the layout for the documents
 cdac-png: $(BUILD)/cdac.gds
-	$(PYTHON_EXE) scripts/cdac_png.py $< doc/cdac_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/cdac_layout.png 1000
 
 # ------------------------------------------------------------
 # Sampling switch layout
@@ -107,7 +123,7 @@ $(BUILD)/sample_switch.gds: cells/sample_switch_layout.tcl
 		|| { grep -i error $(BUILD)/sample_switch_layout.log | head -5; rm -f $@; exit 1; }
 
 sample_switch-png: $(BUILD)/sample_switch.gds
-	$(PYTHON_EXE) scripts/cdac_png.py $< doc/sample_switch_layout.png 900
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/sample_switch_layout.png 900
 
 # ------------------------------------------------------------
 # d_cosim library

@@ -69,8 +69,16 @@ foreach level 0.56 0.60 0.73 0.88
       if (level_n gt 0.9*vsup) & (level_p lt 0.1*vsup)
         set low = $middle
       else
-        echo "error: undecided output at common mode $level"
-        quit 1
+* Within 1 mV of the offset the latch may still be regenerating at 40 ns, most
+* of all at 0.88 V at ss, 1.5 V, 0 C, so the search ends at that input.
+        let window = $high - $low
+        if window gt 1m
+          echo "error: undecided output at common mode $level"
+          quit 1
+        end
+        set low = $middle
+        set high = $middle
+        break
       end
     end
   end

@@ -16,18 +16,18 @@ xckp  clkb clkc vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.3  l=0.15 as=0.38 ad=0
 * ------------------------------------------------------------
 * Tail and input pair
 * ------------------------------------------------------------
-* The tail is long so that it sets the current. At the 0.6 V common mode the pair is in moderate
-* inversion at the slow corners only: at the noise bench's held point each side carries 8.1 uA at a
-* gm/Id of 12.9 at ss, 1.5 V, 85 C, and 29 uA at 8.4, near strong inversion, at ff, 1.98 V, 85 C.
-* The tail is twice its first width because the drawn cell's tail node carries about 17 fF (the
-* pair's n-well and wiring), with which the first width took 21 ns to decide at ss, 1.5 V, 0 C.
-* The pair has four times its first area, which about halves its share of the offset, for about
-* 13 fF more Cp. Its length stays at 0.35 um, where the lvt's threshold leaves room for the 0.88 V
-* common mode: a 0.7 um or a standard-threshold pair did not decide there at ss, 1.5 V, 0 C. It is
-* drawn as a cross-quad of two-finger units, so nf and the junctions follow the drawing.
-xtail tail clkb vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.6  as=0.24 ad=0.24 ps=2.84 pd=2.84 $ about 16 uA at ss, 1.5 V, 85 C
-xinp  dp   inp  tail tail sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 nf=4 as=4.64 ad=2.32 ps=34.32 pd=17.16 $ lvt with well on source for the 0.88 V common mode, about 21 fF at the input in reset
-xinn  dn   inn  tail tail sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 nf=4 as=4.64 ad=2.32 ps=34.32 pd=17.16 $ matched to xinp
+* The tail is long so that it sets the current. It is drawn as two 0.42 um halves beside clkb, twice
+* its first width, because the drawn tail node (the pair's n-well and wiring) slowed the decision.
+* The pair is in moderate inversion at the 0.6 V common mode at the slow corners only. At ff, 1.98 V,
+* 85 C it is near strong inversion, and the noise is highest there.
+* The pair keeps its first area. Four times the area halved its share of the offset (7.0 mV sigma
+* at ss, 1.5 V, 0 C), but its 13 fF more Cp with the drawn switch put Cp at 85 fF against 77 fF.
+* Its length stays at 0.35 um, where the lvt's threshold leaves room for the 0.88 V common mode: a
+* 0.7 um or a standard-threshold pair did not decide there at ss, 1.5 V, 0 C. It is drawn as a
+* cross-quad of one-micron fingers, so nf and the junctions follow the drawing.
+xtail tail clkb vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.6  as=0.24 ad=0.24 ps=2.84 pd=2.84 $ sets the pair's current
+xinp  dp   inp  tail tail sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 nf=4 as=1.16 ad=0.58 ps=10.32 pd=5.16 $ lvt with well on source for the 0.88 V common mode, about 5 fF at the input
+xinn  dn   inn  tail tail sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 nf=4 as=1.16 ad=0.58 ps=10.32 pd=5.16 $ matched to xinp
 
 * ------------------------------------------------------------
 * Integration nodes

@@ -16,7 +16,7 @@ set out [expr {[info exists env(COMPARATOR_GDS)] ? $env(COMPARATOR_GDS) : "build
 # Sizes (um), as in cells/comparator.spice
 # ------------------------------------------------------------
 set pair_l      0.35
-set pair_finger 4
+set pair_finger 1
 set latch_p_w   4
 set latch_n_w   1
 set reset_w     0.42
@@ -68,7 +68,7 @@ set y_feed      6.0
 
 # pair: row pitch with a shared ring strip, drain tracks and gate tracks
 set unit_dy     [expr {$pair_finger + 1.31}]
-set track_dy    0.6
+set track_dy    -0.1
 set x_joint     3.9
 set x_gate      4.7
 set y_top       [expr {$y_quad + 6.5}]
@@ -270,8 +270,8 @@ foreach {row y flip first second} [list top [expr {$y_quad + $unit_dy / 2.0}] 0 
 # net's side, so the lower row's tracks pass each other. dp takes the outer
 # height in the upper row and the inner one in the lower row, dn the other
 # way round, so that each net has one of each.
-set y_upper_out [expr {$y_quad + $unit_dy / 2.0 - 0.18 + $track_dy}]
-set y_upper_in  [expr {$y_upper_out - 2 * $track_dy}]
+set y_upper_out [expr {$y_quad + $unit_dy / 2.0 + $track_dy}]
+set y_upper_in  [expr {$y_upper_out - 0.49}]
 set y_lower_in  [expr {2 * $y_quad - $y_upper_in}]
 set y_lower_out [expr {2 * $y_quad - $y_upper_out}]
 foreach {d unit y_short y_long} [list -1 a $y_upper_out $y_lower_in 1 b $y_upper_in $y_lower_out] {
@@ -280,6 +280,12 @@ foreach {d unit y_short y_long} [list -1 a $y_upper_out $y_lower_in 1 b $y_upper
     via1 $drain($unit,top) $y_short
     via1 $drain($unit,bottom) $y_long
 }
+
+# dn's lower track passes under xinp's gate pad on its way to its joint, so
+# dp's upper track runs on towards xinn's pad to match it.
+set stub_end -0.6
+hwire m2 $drain(a,top) [expr {$drain(b,top) + $stub_end}] $y_upper_out
+
 
 # gate tracks (met3) above and below the quad, in the same manner
 set y_gate_upper     [expr {$y_quad + 6.0}]

@@ -45,7 +45,6 @@ set y_top      [expr {$y_ring_t + 4.1}]
 set y_n        5.6
 set y_p        15.7
 set y_link     9.0
-set y_link9    9.8
 set y_jog      24.57
 set y_bus0     31.0
 set bus_dy     0.6
@@ -223,6 +222,7 @@ foreach {kind w} $sizes {
         set device($key) [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_01v8 w $w l 0.15]
     }
 }
+set device(nfet_lvt,0.84) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 0.84 l 0.35]
 load cdac
 
 # gate contact pad and tap ring, measured from the edge of the channel
@@ -340,8 +340,8 @@ rect m4 [expr {$x_centre - 0.3}] [expr {$y_ring_b + 0.1}] [expr {$x_centre + 0.3
 # ------------------------------------------------------------
 # Drivers
 # ------------------------------------------------------------
-# One slice a capacitor: the control inverter at a, the vref driver at b and,
-# for c9, the pfet half of the vcm gate at c. Sources and tap rings reach
+# One slice a capacitor: the control inverter at a and the vref driver at b,
+# where c9's nfet is the vcm gate on the vcm_low rail. Sources and tap rings reach
 # met2 rails above and below the rows on met1, and each output rises on met3,
 # then on met2 in a free gap between the strap slots to its bus.
 proc rail {name} { dict get $::rail_y $name }
@@ -364,8 +364,8 @@ proc riser {x d hand y_from y_to} {
 proc tie {x d hand y} { mcon [expr {$x + $d * $hand * 0.46}] $y }
 
 # a gate pad left unused is lengthened to the least met1 area
-proc nfet_at {x d w name source} {
-    place nfet $w $x $::y_n
+proc nfet_at {x d w name source {kind nfet}} {
+    place $kind $w $x $::y_n
     if {$name ne "inverter"} {
         rect m1 [expr {$x - 0.145}] [expr {$::y_n - $w / 2.0 - 0.51}] [expr {$x + 0.145}] [expr {$::y_n - $w / 2.0 - 0.16}]
     }
@@ -410,7 +410,6 @@ foreach {d side_name} {1 p -1 n} {
     for {set k 0} {$k < 10} {incr k} {
         set a [expr {[column_x 0 $d] + $d * (1.0 + $k * $slice_dx)}]
         set b [expr {$a + $d * $device_dx}]
-        set c [expr {$b + $d * $device_dx}]
         lassign [lindex $driver_w $k] wn wp
         set control c$side_name$k
         set bottom b$side_name$k
@@ -424,19 +423,12 @@ foreach {d side_name} {1 p -1 n} {
         pin $control m1 $a 0.2
         rect m1 [expr {$a + $d * 0.32}] [expr {$y_link - 0.14}] [expr {$b + $d * 0.145}] [expr {$y_link + 0.14}]
 
-        # vref driver, and for c9 the vcm gate
+        # vref driver, and for c9 the vcm gate, an lvt nfet
         if {$k < 9} {
             nfet_at $b $d $wn driver vss
         } else {
             set wn 0.84
-            nfet_at $b $d $wn driver vcm_low
-            pfet_at $c $d 0.84 vcm
-            rect m1 [expr {$c - 0.145}] [expr {$y_link9 - 0.2}] [expr {$c + 0.145}] [expr {$y_p - 0.42 - $pad_gap(pfet)}]
-            via1 $c $y_link9
-            via1 $a $y_link9
-            rect m2 $a [expr {$y_link9 - 0.14}] $c [expr {$y_link9 + 0.14}]
-            via1 [expr {$c + $d * 0.22}] $y_p
-            rect m2 [expr {$b + $d * 0.22}] [expr {$y_p - 0.14}] [expr {$c + $d * 0.22}] [expr {$y_p + 0.14}]
+            nfet_at $b $d $wn driver vcm_low nfet_lvt
         }
         pfet_at $b $d $wp vref
         gate_line $b $wn $wp

@@ -49,10 +49,11 @@ def side(label, top):
             lines.append(mos(f"XMD{label}{index}N", bottom, inverted, "vss", "vss", "nfet_01v8", width_n, 0.15,
                              "pulls the bottom plate to ground"))
         else:
-            lines.append(mos(f"XMV{label}{index}N", bottom, inverted, "vcm", "vss", "nfet_01v8", 0.84, 0.15,
-                             "passes vcm with at least 0.9 V of gate drive"))
-            lines.append(mos(f"XMV{label}{index}P", bottom, control, "vcm", "vdd", "pfet_01v8", 0.84, 0.15,
-                             "completes the vcm gate near 0.6 V"))
+            # The Vcm gate is one NMOS. With vcm on its source it has 0.9 V of drive at
+            # 1.5 V, below the 0.91 V threshold of an nfet_01v8 at ss_cold, and a PMOS
+            # beside it would see only 0.6 V.
+            lines.append(mos(f"XMV{label}{index}N", bottom, inverted, "vcm", "vss", "nfet_01v8_lvt", 0.84, 0.35,
+                             "lvt, 0.70 V threshold at ss_cold with vcm on its source, 8 kOhm on"))
         for unit in range(units):
             lines.append(f"XC{label}{index}_{unit:<5} {top:<6} {bottom:<6} sky130_fd_pr__cap_mim_m3_1 w=2 l=2")
     return lines

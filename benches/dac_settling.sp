@@ -7,12 +7,13 @@ bisalt DAC settling over the BSS sequence, switch and comparator loads
 * ------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------
-* Clock edges start at first + n*period and fall 31.25 ns later. A move starts 1 ns after the
-* falling edge starts, which stands in for the flip-flop's clock-to-output delay. Moves of
-* capacitors above stop are held off, so that each run can settle its last move.
+* Clock edges start at first + n*period and fall 31.25 ns later. A move starts 6.25 ns after the
+* falling edge starts, the latest that the timing budget lets the routed logic deliver it (25 ns
+* before the next comparator edge), and sample opens as late. Moves of capacitors above stop are
+* held off, so that each run can settle its last move.
 .param period = 62.5n
 .param first  = 10n
-.param lead   = 1n
+.param lead   = 6.25n
 .param stop   = 9
 .param late   = 1
 

@@ -44,7 +44,7 @@ def side(label, top):
         lines.append(mos(f"XMI{label}{index}P", inverted, control, "vdd", "vdd", "pfet_01v8", 0.84, 0.15,
                          "twice the NMOS for a balanced edge"))
         lines.append(mos(f"XMD{label}{index}P", bottom, inverted, "vref", "vdd", "pfet_01v8", width_p, 0.15,
-                         f"settles {units} unit{'s' * (units > 1)} well inside the 31 ns low phase"))
+                         f"settles {units} unit{'s' * (units > 1)} well inside the 25 ns that the low phase leaves after a move"))
         if index < len(UNITS) - 1:
             lines.append(mos(f"XMD{label}{index}N", bottom, inverted, "vss", "vss", "nfet_01v8", width_n, 0.15,
                              "pulls the bottom plate to ground"))

@@ -13,8 +13,9 @@ Rref       vref_src vref 50
 * ------------------------------------------------------------
 * Clock, reset, power-down and comparator answer
 * ------------------------------------------------------------
-* The clock rises 5 ns before pd is released at 0.5 us, so the release waits
-* almost a whole cycle for the synchroniser, as in the wakeup bench.
+* The clock rises 5 ns before pd is released at 0.5 us, so the release falls
+* between edges and waits almost a whole cycle for the synchroniser, as in the
+* wakeup bench.
 * The reset pulse is there because the d_cosim model clears only on an edge.
 Vclk       clk      0  pulse(0 {vdd} 57.5n 1n 1n 30.25n 62.5n)
 Vrst       rst_n    0  pwl(0 {vdd} 20n {vdd} 21n 0 0.2u 0 0.201u {vdd})

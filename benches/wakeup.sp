@@ -6,8 +6,8 @@ bisalt wakeup: power-down release to a settled code, clk running
 .include include/macro_bench.sp
 
 * clock, 16 MHz with 1 ns edges
-* The clock rises 5 ns before pd is released at 0.5 us, so the release waits
-* almost a whole cycle for the synchroniser, the longest wake-up.
+* The clock rises 5 ns before pd is released at 0.5 us, so the release falls
+* between edges and waits almost a whole cycle for the synchroniser.
 Vclk       clk_src  0  pulse(0 {vdd} 57.5n 1n 1n 30.25n 62.5n)
 
 * pd released at 0.5 us with the clock already running

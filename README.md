@@ -26,10 +26,10 @@ The blocks are given in the table below.
 
 | Block | File | Design |
 |---|---|---|
-| sample_switch | cells/sample_switch.spice | LVT transmission gate (NMOS 20/0.15 um with about 550 Ohm of res_high_po in its leg, PMOS 14/0.35 um), wells on vin while tracking and on the rails while holding, NMOS opened first |
-| cdac | cells/cdac.spice, cells/cdac_layout.tcl | 2 x 256 units of cap_mim_m3_1 2 x 2 um, c0 to c9 of 120, 64, 32, 16, 8, 8, 4, 2, 1, 1 units, inverter drivers on vref, a Vcm gate on c9; drawn, each side its own common-centroid array |
-| comparator | cells/comparator.spice | StrongARM latch with a pfet_01v8_lvt input pair on its own n-well, MIM-loaded integration nodes, NAND SR output latch |
-| vcm_gen | cells/vcm_gen.spice | 2 x 150 kOhm res_high_po divider from vref, series PMOS off in power-down, 10 pF MIM decoupling |
+| sample_switch | cells/sample_switch.spice, cells/sample_switch_layout.tcl | LVT transmission gate (NMOS 20/0.15 um with about 550 Ohm of res_high_po in its leg, PMOS 14/0.35 um), wells on vin while tracking and on the rails while holding, NMOS opened first, a 1 x 2 um MIM from sw_b that lifts a plate held at 0 V above ground; drawn |
+| cdac | cells/cdac.spice, cells/cdac_layout.tcl | 2 x 256 units of cap_mim_m3_1 2 x 2 um, c0 to c9 of 120, 64, 32, 16, 8, 8, 4, 2, 1, 1 units, inverter drivers on vref, an LVT NMOS Vcm gate on c9; drawn, each side its own common-centroid array |
+| comparator | cells/comparator.spice, cells/comparator_layout.tcl | StrongARM latch with a pfet_01v8_lvt input pair (4/0.35 um a side in four fingers) on its own n-well, MIM-loaded integration nodes, NAND SR output latch; drawn, the pair as a two-row cross-quad with dummies and the two sides mirrored about clkb |
+| vcm_gen | cells/vcm_gen.spice | 2 x 300 kOhm res_high_po divider from vref (299 kOhm an arm at tt), series PMOS off in power-down, 2 pF MIM decoupling |
 | sar_ctrl | rtl/sar_ctrl.sv | BSS sequence, asynchronous power-down and reset with synchronised release, 64-cycle wake-up, gated decision clocks |
 
 cells/cdac.spice is written by cells/gen_cdac.py (`make test` checks that they
@@ -49,6 +49,28 @@ bottom-plate straps run on met2 under the plates, and the drivers sit along the
 lower edge.
 
 ![cdac layout](doc/cdac_layout.png)
+
+The comparator is drawn by cells/comparator_layout.tcl (18.8 x 34.9 um,
+`make comparator-png`). The input pair is a two-row cross-quad, D A A B B D over
+D B B A A D with dummy fingers on the tail, so each side has one drain in each
+row, and the rest of the cell is the p side mirrored about clkb. The inputs
+leave on met3 at the upper edge, which will face the DAC, and outp, outn and
+clkc on met2 at the lower edge, which will face the logic. The extraction gives
+dp 0.002 fF more than dn and xp 0.010 fF less than xn.
+
+![comparator layout](doc/comparator_layout.png)
+
+The sampling switch is drawn by cells/sample_switch_layout.tcl (22.7 x 16.2 um,
+`make sample_switch-png`). The NMOS and its res_high_po leg sit in their own
+p-well over a deep n-well whose ring is on vdd, the PMOS in its own n-well, and
+the well switches beside them.
+
+![sample_switch layout](doc/sample_switch_layout.png)
+
+No leaf carries Magic's fill-block layer yet. Read back into Magic for the
+extraction, it becomes obstruction paint on every metal and shields the wires
+from the substrate, so the comparator's C(dp) fell from 8.6 to 2.7 fF. How fill
+is blocked without changing the extraction is left to the assembled core.
 
 ## 2. Results
 

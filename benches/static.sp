@@ -36,8 +36,9 @@ Vinn       vinn_src 0  pwl(
 Xdut vinp vinn vref vcm clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd 0 bisalt
 
 .save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(vinp_src) v(vinn_src)
-* tolerance for the floating top plates, checked by a run at half of it
-.option reltol=1e-4
+* tolerance for the floating top plates, checked by a run at half of it. With
+* the drawn switch and comparator, 1e-4 moved one code at ss_cold by 1 LSB.
+.option reltol=5e-5
 * KLU, and bypass of devices whose terminal voltages moved less than the
 * tolerances, cut the run by 1.6 times and give the codes of a run at half reltol
 .option klu bypass=1

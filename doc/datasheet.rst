@@ -50,19 +50,44 @@ The blocks are listed in the table below.
    * - Block
      - Design
    * - sample_switch
-     - LVT transmission gate with switched wells (NMOS 20/0.15 um with about 550 Ohm of res_high_po in its leg, PMOS 14/0.35 um), opened NMOS first
+     - LVT transmission gate with switched wells (NMOS 20/0.15 um with about 550 Ohm of res_high_po in its leg, PMOS 14/0.35 um), opened NMOS first, a 1 x 2 um MIM from sw_b that lifts a plate held at 0 V above ground; drawn
    * - cdac
-     - 2 x 256 units of cap_mim_m3_1 2 x 2 um, c0 to c9 of 120, 64, 32, 16, 8, 8, 4, 2, 1 and 1 units, inverter drivers on vref, a Vcm gate on c9; drawn, each side its own common-centroid array inside grounded dummies
+     - 2 x 256 units of cap_mim_m3_1 2 x 2 um, c0 to c9 of 120, 64, 32, 16, 8, 8, 4, 2, 1 and 1 units, inverter drivers on vref, an LVT NMOS Vcm gate on c9; drawn, each side its own common-centroid array inside grounded dummies
    * - comparator
-     - StrongARM latch with a pfet_01v8_lvt input pair on its own n-well and a NAND SR output latch
+     - StrongARM latch with a pfet_01v8_lvt input pair (4/0.35 um a side in four fingers) on its own n-well and a NAND SR output latch; drawn, the pair as a two-row cross-quad with dummies and the two sides mirrored about clkb
    * - vcm_gen
-     - 2 x 150 kOhm res_high_po divider from vref with a series PMOS, off in power-down, and 10 pF of MIM decoupling
+     - 2 x 300 kOhm res_high_po divider from vref with a series PMOS, off in power-down, and 2 pF of MIM decoupling
    * - sar_ctrl
      - synthesised control logic on sky130_fd_sc_hd: BSS sequence, clock-gated decision registers, asynchronous clear with synchronised release, 64-cycle wake-up
 
 The drawn DAC is shown below. It is 128.3 x 102.5 um.
 
 .. image:: cdac_layout.png
+
+The drawn comparator is shown below. It is 18.8 x 34.9 um. Its inputs leave at
+the upper edge, which will face the DAC, and its outputs and clock at the lower
+edge, which will face the logic.
+
+.. image:: comparator_layout.png
+
+The drawn sampling switch is shown below. It is 22.7 x 16.2 um. The NMOS and its
+res_high_po leg sit in their own p-well (bn) over a deep n-well whose ring is on
+vdd, and the PMOS sits in its own n-well (bp).
+
+.. image:: sample_switch_layout.png
+
+The capacitance-only extraction holds the switched wells as capacitors only.
+The p-well gives 10.4 fF from bn to vdd, of which 9.5 fF is its 79 um2 over the
+deep n-well, and the n-well gives 6.0 fF from bp to vss, of which 4.4 fF is its
+37 um2 over the substrate. The deep n-well and its ring add 20.3 fF between vdd
+and vss. Magic writes no diode for these junctions, so their voltage dependence
+and leakage are not simulated. None of them can be forward-biased over the input
+range, because bn stays at or below 1.2 V against a deep n-well of at least
+1.5 V and bp at or above 0 V over the substrate, and their leakage flows between
+the supplies and the well ties, not into the held plate. The source and drain
+junctions of every transistor, those on vout included, are simulated by the
+kit's models from the drawn areas and perimeters. The finger stripes couple the
+input onto the held plate by 6.2 fF, about 0.3 % of the plate.
 
 3. Pins
 -------
@@ -88,7 +113,7 @@ and vdd.
      - differential input, 0 to 1.2 V on each pin, common mode Vref/2; the gain is 1.8 to 3.0 % above one, so codes 0 and 1023 are reached at about -1.165 and +1.165 V differential
    * - vcm
      - analog out
-     - Vref/2 for the input driver's common mode, no DC load
+     - Vref/2 from about 150 kOhm with 2 pF, for the input driver's common mode, no DC load; it steps up by about 9 mV when c9 moves in each conversion and settles back with a 0.3 us time constant
    * - clk
      - in
      - 16 MHz conversion clock
@@ -163,7 +188,9 @@ The code holds from the rising edge that raises valid until the same edge of the
 next conversion. After pd falls or rst_n rises, two clock edges release vcm_en,
 and the first sample starts 64 cycles later, so the first code is registered
 about 66 cycles plus one conversion after release. The transistors settle to
-within 2 LSB by that first code at every corner (5.07 us at most).
+within 2 LSB by that first code at every corner (5.061 us at most, released
+between clock edges), and Vcm is within 3.9 mV of its settled value at the end
+of the first sample, 4.34 us after release.
 
 The control logic is timed after routing at 16 MHz, at ss_100C_1v40 with the
 maximum RC extraction and at ff_n40C_1v95 with the minimum, one corner at a
@@ -188,10 +215,9 @@ below (flow/constraint.sdc).
    * - rst_n, pd
      - asynchronous assertion, release within half a cycle at every register
 
-The DAC budget was checked outside CI by a ``signoff sim`` run at ss_cold of a
-copy of the DAC settling bench whose parameter lead moves every capacitor
-6.25 ns after the falling edge: c0 settled within 0.008 units (limit 4) and the
-later steps within 0.042 LSB (limit 0.25). At 11.25 ns c1 reached 0.176 LSB. The routed logic meets every
+The DAC settling bench moves every capacitor 6.25 ns after the falling edge,
+the latest the budget allows. At ss_cold c0 settles within 0.008 units (limit
+4) and the later steps within 0.042 LSB (limit 0.25). The routed logic meets every
 budget with 1.575 ns of setup slack at the slow corner and 0.157 ns of hold
 slack at the fast one.
 

@@ -487,6 +487,109 @@ half-unit step, so 8.6 mV at the first sample moves that step by about
 missed a row at a crossing, so no crossing corner was added to the sign-off
 configuration.
 
+6. Review of the signed-off macro
+---------------------------------
+
+The review of the signed-off macro and of the hard-macro plan found the cases
+below. Figures come from the clean-clone run named in the README unless a
+``signoff sim`` run is named. Rows 32 to 34 and 36 belong to later steps (the
+drawn vcm_gen, the assembled core and the bootstrapped switch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 4 26 26 14
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - 24
+     - The hold bench held 0.04 and 1.16 V. At 0 V the held plate sat 2.9 mV below ground at ff_hot, so a drain junction conducted, and the droop rose to 0.206 LSB
+     - S
+     - The bench holds 0 V, 1.2 V and an input falling to 0 V at the sampling instant. A 1 x 2 um MIM from sw_b to vout lifts a plate held at 0 V above ground
+     - hold_droop and hold_margin at every corner; switch_droop on the drawn switch at tt, ss_cold and ff_hot. Without the MIM, hold_margin fails at every corner (-0.49 to -1.78 mV, scratch copy)
+     - Fixed: margin at least 1.4 mV, droop at most 0.216 LSB (ff_hot, subthreshold leakage of the LVT NMOS at a 0 V input)
+   * - 25
+     - The wakeup row could not see Vcm: with the divider's upper arm cut it still read 5.065 us, and Vcm was 15 mV short at the first sample at ss
+     - S
+     - Row wakeup_vcm: vcm at the end of the first sample after release, from the logic's own sample net, within 6 mV of its settled value, pd released 5 ns after a rising edge. Divider 2 x 300 kOhm with 2 pF. vcm_settle runs the logic in d_cosim and loads vcm with c9's Vcm gate, driver and unit
+     - wakeup_vcm at every corner; the planted open upper arm fails it (10.0 to 14.2 mV) while wakeup still reads 5.06 us
+     - Fixed: 2.5 to 3.9 mV (9.9 and 11.6 mV at ss_cold and ss_hot with the old divider)
+   * - 26
+     - No static point lay within 10 LSB of codes 272, 512 and 752, where the model puts the drawn DAC's DNL
+     - S
+     - ``make transitions``: slow ramps about those codes on the whole circuit, widths beside the model's
+     - Section 7, at ss_cold and ff_hot_lv, checked at half tolerance
+     - Run: no missing code; narrowest 0.39 LSB (codes 271, 272, 751, 752 at ff_hot_lv), within 1/8 LSB of the model
+   * - 27
+     - dac_settling moved the capacitors 1 ns after the falling edge; the routed logic may deliver them 6.25 ns after it
+     - M
+     - The bench moves them at 6.25 ns
+     - dac_settling_c0 and dac_settling_later at ss_cold and ff_hot_lv
+     - Fixed: c0 0.008 units, later steps 0.042 LSB at ss_cold (``signoff sim``)
+   * - 28
+     - Noise ran at ss_hot alone; at ff, 1.98 V, 85 C the pair nears strong inversion
+     - M
+     - Row noise_corners at every corner beside the locked one; row model_sndr_ff; the comparator's comment says where the pair is in moderate inversion
+     - noise at every corner; the model at ff_hot
+     - Run: highest noise at ff_hot (README results)
+   * - 29
+     - The Vcm arms' value in the comments was wrong; c9's Vcm NMOS was subthreshold at ss_cold and its PMOS never on; the common mode does not return to Vcm; the switched wells' junctions were not simulated; the SFDR contributions came from no committed command; model_mc fitted its offset spread from 8 comparators
+     - M
+     - Arms 299 kOhm at tt as written (they were 160 kOhm, not 150 or 178.6). c9's Vcm gate is one nfet_01v8_lvt 0.84/0.35 um (0.70 V threshold at ss_cold, 8.2 kOhm on), the PMOS removed. The README and datasheet give the 36 mV fall of the common mode. The drawn switch's extraction holds its wells as capacitance (datasheet, section 2). scripts/sfdr_contributions.py. mismatch_banks.sp holds 32 comparators
+     - dac_weights and cdac's LVS; dac_settling; model_mc; ``python3 scripts/sfdr_contributions.py``
+     - Fixed
+   * - 30
+     - A record cut inside its last line was read (1023 as 10), linearity dropped codes above 1023, and a falling table grid was interpolated wrongly
+     - M
+     - Every reader requires a whole last line; linearity refuses codes outside 0 to 1023; the model's parameters refuse a grid that does not rise
+     - tests/test_measure.py and tests/test_model.py, with a record cut inside its last line, out-of-range codes and each falling grid
+     - Fixed
+   * - 31
+     - The drawn DAC's wiring adds 0.69 to 0.80 fF a unit, unevenly (-0.18 LSB on c0 and c1)
+     - M
+     - Left to the redrawn DAC of the next step, with the ring's via arrays, ports and a planted fault caught clearly at every corner
+     - dac_weights
+     - Open: 0.157 to 0.227 LSB as before
+   * - 35
+     - A one-row A-B-B-A input quad gives dp two drains and dn one, 4 to 7 mV of offset
+     - S
+     - Two-row cross-quad, D A A B B D over D B B A A D, the rest mirrored about clkb. C(dp) minus C(dn) read from ``signoff extract`` before simulating
+     - comparator_offset at tt, ss_cold and ff_hot; the planted long dp strap fails it
+     - Fixed: C(dp) minus C(dn) +0.002 fF, C(xp) minus C(xn) -0.010 fF
+   * - 37
+     - A tracking row on the leaf could hardly be broken by its layout
+     - M
+     - The switch's locked row is the droop over the whole input range
+     - switch_droop at tt, ss_cold and ff_hot
+     - Fixed
+   * - 38
+     - The fast corners' sine bows in the circuit (third harmonic 0.38 LSB at ff_hot_lv) while the switch bench read 67.3 dB SFDR
+     - M
+     - Split by runs (section 8): the held samples carry 0.24 LSB, from tracking and the charge at opening; the open switch adds nothing while the plate moves; the conversion adds 0.06 to 0.15 LSB at every corner but ss_cold, from the loads that it moves. The switch bench now moves each plate to vcm after the opening
+     - ``make sine-corners``; switch_track at every corner
+     - Recorded, not mended: SNDR at least 57.6 dB at every corner
+   * - 39
+     - The drawn switch couples the input onto the held plate through 6.2 fF of finger stripes (nd to vin 3.94 fF, vout to vin 2.29 fF), so a held sample follows a later input by about 0.3 %
+     - M
+     - The static staircase now steps inside a sampling phase. A dummy from the opposite input on each plate would cancel the coupling at the core, for about 6 fF more Cp a side
+     - switch_track prints the held sample's change over the hold (track_droop_mv, 4.1 to 6.0 mV with a moving input)
+     - Open, for the core
+   * - 40
+     - With the drawn switch and comparator Cp is 72.4 fF at ss_cold, so the core's routes have under 5 fF of the 77 fF
+     - S
+     - The comparator's pair kept its first area (four times the area gave 85 fF). The switch's MIM and stripes take about 10 fF. The core's routes and the Cp budget are the next step's
+     - frontend_cp at every corner
+     - Open, for the core
+   * - 41
+     - Magic reads the fill-block layers back as obstruction and shields every wire from the substrate in the extraction
+     - M
+     - No leaf carries fill block; the core must block fill without changing its extraction
+     - ``signoff extract`` of each leaf
+     - Open, for the core
+
 7. Code transitions near the largest DNL
 ----------------------------------------
 

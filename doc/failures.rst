@@ -298,3 +298,59 @@ unless another run is named.
    harmonic of the error record's own largest bin, which is not the signal's,
    and gave 0.10 LSB instead of 0.15 LSB at ff_hot_lv. The signal's bin is now
    passed in, and a test holds an error record whose largest bin lies elsewhere.
+
+9.3 Plate held at 0 V below ground
+   Holding a 0 V input, the NMOS opened first and its channel charge left the
+   plate 2.9 mV below ground at ff_hot, where the PMOS had no channel to pull it
+   back, so the NMOS drain was forward-biased. A 1 x 2 um MIM from sw_b to vout
+   now lifts the plate by 2.9 to 3.8 mV as sw_b rises, the same on both sides.
+   2 x 2 and 1.5 x 2 um also met the row but cost 4 to 7 fF more Cp.
+
+9.4 Schematic fault on a drawn cell
+   The planted wells-on-vin fault patched the switch's schematic. Once the
+   whole-circuit benches simulated the extraction, the patch changed nothing
+   and hold_droop read its clean figure. The fault now patches the layout script
+   and the fault entry rebuilds the GDS.
+
+9.5 Fill block read back as obstruction
+   Magic's fillblock paint is ignored until the type is unlocked, and once
+   written it is read back into Magic for the extraction as obstruction paint
+   between the wires, which shields them from the substrate. The switch's wiring
+   capacitance fell from 70.6 to 46.7 fF, the comparator's C(dp) from 8.6 to
+   2.7 fF, and Magic's DRC reported via2 errors. No leaf carries it.
+
+9.6 Crossed latch nodes
+   xp and xn cross on the centre line, so they cannot be exact mirror images.
+   The offset at ff_hot moved by about 11 mV for each fF of imbalance between
+   them. Each node runs half its length at each height, and xn's met4 via pads
+   are trimmed so that the two differ by 0.01 fF.
+
+9.7 Larger input pair beyond the Cp budget
+   Four times the pair's area took the offset sigma at ss_cold from 13.9 to
+   7.0 mV, and with the schematic switch Cp was 69.6 fF. With the drawn switch
+   as well, frontend_cp read 85.0 fF at ss_cold against 77 fF. The pair is back
+   to its first area (4 um a side, now in one-micron fingers), the latch PMOS
+   stay four times wider, and Cp is 72.4 fF. The one-micron fingers brought the
+   drain tracks next to the gate pads: the first redraw shorted inp to inn and
+   the next broke metal spacing, until the tracks were set below the pads by
+   the via pads' own size.
+
+9.8 Offset search caught mid-decision
+   With the smaller pair one kit draw at ss_cold left the latch still
+   regenerating at 40 ns when the bisection came within microvolts of its
+   offset at 0.88 V, and the bench stopped as undecided. An undecided output
+   within 1 mV of the offset now ends the search at that input; a wider window
+   still fails.
+
+9.9 Divider sized for settling alone
+   2 x 500 kOhm with 2.5 pF settles in time, but c9 takes about 16 fC from vcm
+   each conversion, and that charge lifts the settled level in proportion to the
+   arms' resistance, which the first sample has not yet seen. The Vcm row read
+   8.8 mV at ss_hot against 6 mV. The divider is 2 x 300 kOhm with 2 pF.
+
+9.10 Static steps during a conversion
+   The static staircase stepped at whole microseconds, in the middle of a
+   conversion. With the schematic switch nothing reached the held plate, but
+   the drawn switch couples 6.2 fF of input onto it, and the second conversion
+   of several levels came out 1 LSB high, which put static_repeat at its limit
+   and the agreement row at 0.56 LSB. The steps now fall in a sampling phase.

@@ -28,32 +28,27 @@ build: venv cosim gates cdac-gds comparator-gds sample_switch-gds
 test: venv cdac-check rtl-test
 	python3 -m pytest -q tests
 
-# The configurations run side by side, and each one's output is printed whole
-# when it ends; any failure fails the target. The drawn DAC's checks take about
-# 8 CPU minutes and the drawn comparator's about 7, so each gets 1 core, as
-# does the drawn switch, whose checks take seconds. The whole-circuit benches
-# get 6.
-SIGNOFF_CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIGNOFF_CORES       := 6
-SIGNOFF_CORES_SMALL := 1
-SIGNOFF_SMALL       := cdac comparator sample_switch
+# The whole-circuit configuration runs on 7 cores. The drawn leaves' checks
+# take about 15 CPU minutes together, so they run one after another on the
+# eighth core beside it. Each configuration's output is printed whole when it
+# ends, and any failure fails the target.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_BIG     := signoff/bisalt.toml
+SIGNOFF_CORES   := 7
 
 signoff: build
 	@mkdir -p $(BUILD)
-	@pids=""; \
-	for config in $(SIGNOFF_CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		cores=$(SIGNOFF_CORES); \
-		case " $(SIGNOFF_SMALL) " in *" $$name "*) cores=$(SIGNOFF_CORES_SMALL) ;; esac; \
-		signoff run -j $$cores $$config > $(BUILD)/signoff_$$name.log 2>&1 & \
-		pids="$$pids $$!:$$name"; \
-	done; \
+	@signoff run -j $(SIGNOFF_CORES) $(SIGNOFF_BIG) > $(BUILD)/signoff_bisalt.log 2>&1 & big=$$!; \
 	status=0; \
-	for entry in $$pids; do \
-		wait $${entry%%:*} || status=1; \
-		echo "=== signoff run signoff/$${entry#*:}.toml"; \
-		cat $(BUILD)/signoff_$${entry#*:}.log; \
+	for config in $(filter-out $(SIGNOFF_BIG),$(SIGNOFF_CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		signoff run -j 1 $$config > $(BUILD)/signoff_$$name.log 2>&1 || status=1; \
+		echo "=== signoff run $$config"; \
+		cat $(BUILD)/signoff_$$name.log; \
 	done; \
+	wait $$big || status=1; \
+	echo "=== signoff run $(SIGNOFF_BIG)"; \
+	cat $(BUILD)/signoff_bisalt.log; \
 	exit $$status
 
 # The environment is made by whichever python3 comes first on the PATH

@@ -23,8 +23,8 @@ Vinn       vinn_src 0  pwl(0 {0.6-low/2} 4u {0.6-low/2} 56u {0.6-high/2})
 Xdut vinp vinn vref vcm clk rst_n pd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd 0 bisalt
 
 .save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(vinp_src) v(vinn_src)
-* tolerance for the floating top plates, checked by a run at half of it
-.option reltol=1e-4
+* tolerance for the floating top plates, as in the static deck
+.option reltol=5e-5
 * KLU and bypass as in the static deck
 .option klu bypass=1
 .tran 5n 57u

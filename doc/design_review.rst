@@ -600,7 +600,9 @@ command ``python3 -m bisalt.bench transitions``) centres each ramp on the model'
 code at that corner and reads every code's width by code density, in LSB of the
 model's mean code width, beside the model's noise-free width of the same code.
 The runs below were made on commit 5957bc6, with the extracted cdac and the
-other blocks as schematics, at reltol 1e-4. A run at ss_cold with every
+other blocks as schematics, at reltol 1e-4. The deck now runs at 5e-5, as the
+static deck does since the drawn switch and comparator came in, and was not
+run again on the drawn blocks. A run at ss_cold with every
 tolerance halved (``python3 scripts/half_tolerance.py transitions ss_cold
 benches/searches.toml``) gave the same widths to the last digit. No code is
 missing at either corner and no code fell back along a ramp. The transistor

@@ -352,5 +352,7 @@ unless another run is named.
    The static staircase stepped at whole microseconds, in the middle of a
    conversion. With the schematic switch nothing reached the held plate, but
    the drawn switch couples 6.2 fF of input onto it, and the second conversion
-   of several levels came out 1 LSB high, which put static_repeat at its limit
-   and the agreement row at 0.56 LSB. The steps now fall in a sampling phase.
+   of several levels came out 1 LSB high, which put static_repeat at its limit.
+   The steps now fall in a sampling phase. At ss_cold one code still moved by
+   1 LSB between reltol 1e-4 and half of it, so the static deck now runs at
+   5e-5, which a run at 2.5e-5 leaves unchanged.

@@ -282,10 +282,10 @@ end
 * ------------------------------------------------------------
 * Offsets by bisection
 * ------------------------------------------------------------
-* At 0.60 V eight halvings of a 128 mV window, nine sigma of the offset,
-* leave 0.5 mV, far below the spread. At 0.88 V the window is 12.8 mV about
-* the offset at 0.60 V, so the same halvings leave 0.05 mV, because the model
-* needs the small change between the two. The search state is kept in the
+* At 0.60 V seven halvings of a 128 mV window, thirteen sigma of the offset,
+* leave 1 mV, a tenth of its sigma. At 0.88 V the window is 12.8 mV about the
+* offset at 0.60 V, so the same halvings leave 0.1 mV, because the model needs
+* the small change between the two. The search state is kept in the
 * constants plot, because every tran opens a new plot.
 save v(vdd)
 save v(bp1) v(bn1) v(bp2) v(bn2) v(bp3) v(bn3) v(bp4) v(bn4)
@@ -312,7 +312,7 @@ foreach level 0.60 0.88
     let low = found_start - 6.4m
     let high = found_start + 6.4m
   end
-  repeat 8
+  repeat 7
     let k = 0
     repeat 32
       let middle = (const.low[k] + const.high[k])/2

@@ -78,7 +78,7 @@ lxn   xnz.xn 0    1
 vrg   rg 0 0.6
 vrd   rd 0 0
 vrs   rs 0 1
-xrep  rd rg rs rs sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 as=4.64 ad=2.32 ps=34.32 pd=17.16
+xrep  rd rg rs rs sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 as=1.16 ad=0.58 ps=10.32 pd=5.16
 
 * ------------------------------------------------------------
 * Reset copy

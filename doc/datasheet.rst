@@ -23,7 +23,7 @@ correct. The code is offset binary with the weights 480, 256,
 128, 64, 32, 32, 16, 8, 4, 2 and 1 of the eleven decisions.
 
 The macro runs from one supply of 1.5 to 1.98 V and a 1.2 V reference, takes a
-2.4 Vpp differential input about Vref/2, and draws about 34 uW at 1 MS/s. A
+2.4 Vpp differential input about Vref/2, and draws about 33 uW at 1 MS/s. A
 power-down pin acts at once, also with the clock stopped, and the first code
 after release follows about 5.1 us later.
 
@@ -225,18 +225,21 @@ slack at the fast one.
 ----------------
 
 Each row of the specification is given below with its worst figure over its
-corners, where it occurs and what it was simulated on. The transistor rows
-simulate the capacitance-only extraction of the drawn DAC with the other blocks
-as schematics, which signoff marks "on the schematic" because not every block is
-drawn. The model rows run the Python model of bisalt/model.py with parameters
-from block simulations of the same netlists at the row's corner. The last column
-names the run that made each figure.
+corners, where it occurs and what it was simulated on. The whole-circuit rows
+simulate the capacitance-only extractions of the drawn DAC, switch and
+comparator with vcm_gen and the kit cells between the blocks as schematics,
+which signoff marks "on the schematic" because not every block is drawn. The
+block rows run on their own block's extraction. The model rows run the Python
+model of bisalt/model.py with parameters from block simulations of the same
+netlists at the row's corner. The last column names the run that made each
+figure.
 
 .. include:: datasheet_table.rst
 
 The comparator's offset is not corrected and moves the transfer by up to about
-18 LSB at 3 sigma (13.9 mV sigma over ten draws of the kit's mismatch). Only its
-change along the common-mode path must fit the redundancy.
+12 LSB at 3 sigma (9.4 mV sigma over ten draws of the kit's mismatch on the
+drawn cell). Only its change along the common-mode path must fit the
+redundancy.
 
 7. Characteristic curves
 ------------------------
@@ -265,8 +268,8 @@ for each of the three draws of the kit's mismatch.
 --------------
 
 The model's SFDR at ss_cold, a stretch row of at least 70 dB, is 66.1 dB. The
-tracking of the sampling switches limits it: with an ideal tau the noise-free
-model reaches 70.2 dB (parameters of a ``signoff sim`` run of the model bench at
-ss_cold, outside CI), and the transistor switches alone give 69.4 dB SFDR in
+tracking of the sampling switches limits it: with a zero tracking tau the
+noise-free model reaches 70.2 dB (``scripts/sfdr_contributions.py`` on the
+parameters of the run above), and the drawn switches alone give 69.6 dB SFDR in
 the switch_track bench at that corner. A bootstrapped switch would remove most
 of the variation of tau over the swing. Every binding row is met.

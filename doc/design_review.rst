@@ -7,14 +7,15 @@ Design review
 =============
 
 The plan had two reviews by reading and calculation before any circuit was
-simulated, and a third that ran the first circuit at its corners and at crossings
-of the specification's ranges. The tables below hold every finding, the fix and
-the test or run that covers it. Figures come from the whole ``signoff run`` of
-2026-12-25 on a clean clone of commit 2862d8e (the README's results, with the
-same transistor figures as the earlier run of commit 2cd26af) unless a
-``signoff sim`` run is named, with cdac simulated as its capacitance-only
-extraction and the other blocks as schematics, unless the schematic DAC is
-named. Severity is S (serious) or M
+simulated, a third that ran the first circuit at its corners and at crossings
+of the specification's ranges, and a fourth of the signed-off macro and of the
+hard-macro plan. The tables below hold every finding, the fix and the test or
+run that covers it. In sections 1 to 5 figures come from the whole ``signoff
+run`` of 2026-12-25 on a clean clone of commit 2862d8e unless a ``signoff sim``
+run is named, with cdac simulated as its capacitance-only extraction and the
+other blocks as schematics, unless the schematic DAC is named. Sections 4, 6, 7
+and 8 also hold runs of this step, each named, on the drawn DAC, switch and
+comparator unless the table says otherwise. Severity is S (serious) or M
 (minor).
 
 1. First review
@@ -348,6 +349,46 @@ below gives each run.
      - each deck's own; static reltol 1e-4 with KLU and bypass
      - 0 LSB rms, gain error 2.1875 % for both (held-sample levels from 0 to 1.2 V)
      - 0 LSB rms, 2.1875 % for both
+   * - static
+     - ss_cold
+     - reltol 5e-5 with KLU and bypass (drawn switch and comparator)
+     - 0.6 LSB, repeat 0; at reltol 1e-4 it read 0.867 LSB, repeat 1
+     - 0.6 LSB, repeat 0, all 33 codes equal
+   * - switch_hold
+     - ff_hot, ff_hot_lv
+     - reltol 1e-5, vntol 1e-7, abstol 1e-13 (drawn switch)
+     - 0.21585 and 0.21577 LSB, margin 2.033 and 1.415 mV
+     - 0.21581 and 0.21577 LSB, margin 2.030 and 1.413 mV
+   * - switch_track
+     - ff_hot_lv
+     - reltol 1e-5 (plates moved to vcm, schematic switch)
+     - 68.804 dB, SFDR 68.979 dB
+     - 68.789 dB, SFDR 68.962 dB
+   * - wakeup
+     - ss_hot
+     - reltol 1e-4 with KLU and bypass (schematic switch and comparator)
+     - Vcm error 3.9309 mV, 5.0606 us
+     - 3.9309 mV, 5.0606 us
+   * - vcm_settle
+     - ss_hot, tt
+     - reltol 1e-5
+     - 3.2171 and 2.4476 mV
+     - 3.2171 and 2.4477 mV
+   * - dac_settling
+     - ss_cold, ff_hot_lv
+     - reltol 1e-5 (moves at 6.25 ns)
+     - c0 0.008 and 0.000875 units, later 0.042112 and 0.00512 LSB
+     - c0 0.008064 and 0.000875 units, later 0.042112 and 0.00469 LSB
+   * - noise
+     - ff_hot
+     - reltol 1e-5, vntol 1e-7, abstol 1e-13 (drawn comparator)
+     - 0.51267 mV
+     - 0.51267 mV
+   * - transitions (command)
+     - ss_cold
+     - each deck's own; transitions reltol 1e-4 (schematic switch and comparator)
+     - widths of 15 codes, section 7
+     - the same widths to the last digit
 
 A command bench was checked by ``scripts/half_tolerance.py`` with every deck of
 benches/ halved. The model and agreement checks ran before the front-end deck's
@@ -534,7 +575,7 @@ drawn vcm_gen, the assembled core and the bootstrapped switch).
      - M
      - Row noise_corners at every corner beside the locked one; row model_sndr_ff; the comparator's comment says where the pair is in moderate inversion
      - noise at every corner; the model at ff_hot
-     - Run: highest noise at ff_hot (README results)
+     - Run: 0.25 to 0.51 mV, highest at ff_hot; the model gives 57.0 dB at ff_hot
    * - 29
      - The Vcm arms' value in the comments was wrong; c9's Vcm NMOS was subthreshold at ss_cold and its PMOS never on; the common mode does not return to Vcm; the switched wells' junctions were not simulated; the SFDR contributions came from no committed command; model_mc fitted its offset spread from 8 comparators
      - M
@@ -558,13 +599,13 @@ drawn vcm_gen, the assembled core and the bootstrapped switch).
      - S
      - Two-row cross-quad, D A A B B D over D B B A A D, the rest mirrored about clkb. C(dp) minus C(dn) read from ``signoff extract`` before simulating
      - comparator_offset at tt, ss_cold and ff_hot; the planted long dp strap fails it
-     - Fixed: C(dp) minus C(dn) +0.002 fF, C(xp) minus C(xn) -0.010 fF
+     - Fixed: C(dp) minus C(dn) +0.002 fF, C(xp) minus C(xn) -0.010 fF; offset 0.13 to 0.46 mV, 5.3 to 12.7 mV under the fault
    * - 37
      - A tracking row on the leaf could hardly be broken by its layout
      - M
      - The switch's locked row is the droop over the whole input range
      - switch_droop at tt, ss_cold and ff_hot
-     - Fixed
+     - Fixed: 0.216 LSB at ff_hot
    * - 38
      - The fast corners' sine bows in the circuit (third harmonic 0.38 LSB at ff_hot_lv) while the switch bench read 67.3 dB SFDR
      - M

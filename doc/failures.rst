@@ -356,3 +356,10 @@ unless another run is named.
    The steps now fall in a sampling phase. At ss_cold one code still moved by
    1 LSB between reltol 1e-4 and half of it, so the static deck now runs at
    5e-5, which a run at 2.5e-5 leaves unchanged.
+
+9.11 Noise replica left at the old pair's size
+   The noise bench takes the pair's gm from a replica of one input device,
+   sized by hand. When the pair went back to 4 um, the replica stayed at 16 um,
+   and the hand estimate read 0.45 of the .noise figure at every corner of a
+   clean-clone run. The replica now has the pair's size, and the estimate reads
+   5 to 12 % below .noise. The row, which is the .noise figure, did not move.

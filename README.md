@@ -75,81 +75,111 @@ is blocked without changing the extraction is left to the assembled core.
 ## 2. Results
 
 The table below is the specification table of the whole `signoff run` of
-2026-12-25, the run of `.ci/run` on a clean clone of commit 2862d8e, with every
-row of signoff/bisalt.toml and signoff/cdac.toml. It is written from that run by
+2026-12-25, the run of `.ci/run` on a clean clone of commit 871528a, with every
+row of signoff/bisalt.toml, signoff/cdac.toml, signoff/comparator.toml and
+signoff/sample_switch.toml. It is written from that run by
 `scripts/datasheet_table.py`, which also writes the datasheet's table. Every
-whole-circuit figure simulates the capacitance-only extraction of the drawn cdac
-with the other blocks as schematics, which signoff labels "on the schematic"
-because not every block is drawn. The model rows run the Python model with
-parameters from block simulations of the same netlists at the row's corner. The
-last column says what each figure was simulated on. The datasheet,
-doc/datasheet.rst, gives the pins, operating conditions, timing and curves.
+whole-circuit figure simulates the capacitance-only extractions of the drawn
+cdac, sample_switch and comparator with vcm_gen and the kit cells between the
+blocks as schematics, which signoff labels "on the schematic" because not every
+block is drawn yet. The block rows run on their own block's extraction. The
+model rows run the Python model with parameters from block simulations of the
+same netlists at the row's corner. The last column says what each figure was
+simulated on. The datasheet, doc/datasheet.rst, gives the pins, operating
+conditions, timing and curves.
 
 <!-- results table, written by scripts/datasheet_table.py -->
 
 | Row | Limit | Figure | Worst at | Status | Source |
 |---|---|---|---|---|---|
-| Transistors, whole circuit: SNDR of a -0.5 dBFS sine, 64 samples at 1 MS/s, noise-free transient | at least 55 dB | 60.159 dB | tt | met on the schematic | extracted DAC, schematic blocks |
-| Transistors, extracted DAC: 16 DC inputs across full scale, largest error from the endpoint line, untrimmed | at most 2 LSB | 0.8 LSB (0.46667 to 0.8) | tt | met on the schematic | extracted DAC, schematic blocks |
-| Transistors, extracted DAC: gain error of the 16 DC inputs, reported | no limit | 2.1875 % (1.7708 to 3.0208) | tt | measured on the schematic (stretch) | extracted DAC, schematic blocks |
-| Transistors: power-down release to the first code within 2 LSB of its settled value | at most 8 us | 5.0657 us (5.003 to 5.0657) | ss_cold | met on the schematic | extracted DAC, schematic blocks |
-| Transistors: total power from supply and Vref at 1 MS/s | at most 150 uW | 33.971 uW | tt | met on the schematic | extracted DAC, schematic blocks |
-| Transistors: power-down current from supply and Vref | at most 200 nA | 15.693 nA | tt | met on the schematic (stretch) | extracted DAC, schematic blocks |
-| Transistors: power-down current from supply and Vref | at most 2000 nA | 1367.9 nA | ff_hot | met on the schematic (stretch) | extracted DAC, schematic blocks |
-| Transistors, schematic comparator loaded by the logic: decision time at 0.5 LSB overdrive | at most 20 ns | 8.6149 ns | ss_cold | met on the schematic | schematic |
-| Transistors, comparator: input-referred noise, an estimate from .noise | at most 0.6 mV | 0.34521 mV | ss_hot | met on the schematic | schematic |
-| Model: SNDR of a -0.5 dBFS sine | at least 55 dB | 58.879 dB | ss_cold | met on the schematic | model, from the extracted DAC and schematic blocks |
-| Model: SFDR of a -0.5 dBFS sine | at least 70 dB | 66.081 dB | ss_cold | missed on the schematic (stretch) | model, from the extracted DAC and schematic blocks |
-| Model Monte Carlo: share of 1000 draws with no missing code and \|INL\| at most 1 LSB, offset excluded | at least 99 % | 99.7 % (99.7 to 100) | ss_cold sample 2 | met on the schematic | model, from the extracted DAC and schematic blocks |
-| Model run noise-free against the transistor DC-input codes | at most 1 LSB | 0 LSB | tt | met on the schematic | model and extracted DAC, schematic blocks |
+| Transistors, whole circuit: SNDR of a -0.5 dBFS sine, 64 samples at 1 MS/s, noise-free transient | at least 55 dB | 58.977 dB | tt | met on the schematic | extracted DAC, switch and comparator, schematic vcm_gen |
+| Transistors, extracted DAC: 16 DC inputs across full scale, largest error from the endpoint line, untrimmed | at most 2 LSB | 1 LSB (0.6 to 1) | ss_hot | met on the schematic | extracted DAC, switch and comparator, schematic vcm_gen |
+| Transistors, extracted DAC: gain error of the 16 DC inputs, reported | no limit | 2.8125 % (2.3958 to 3.6458) | tt | measured on the schematic (stretch) | extracted DAC, switch and comparator, schematic vcm_gen |
+| Transistors: power-down release to the first code within 2 LSB of its settled value | at most 8 us | 5.0607 us (5.0603 to 5.0607) | ss_cold | met on the schematic | extracted DAC, switch and comparator, schematic vcm_gen |
+| Transistors: total power from supply and Vref at 1 MS/s | at most 150 uW | 33.255 uW | tt | met on the schematic | extracted DAC, switch and comparator, schematic vcm_gen |
+| Transistors: power-down current from supply and Vref | at most 200 nA | 15.075 nA | tt | met on the schematic (stretch) | extracted DAC, switch and comparator, schematic vcm_gen |
+| Transistors: power-down current from supply and Vref | at most 2000 nA | 1366.9 nA | ff_hot | met on the schematic (stretch) | extracted DAC, switch and comparator, schematic vcm_gen |
+| Transistors, comparator loaded by the logic, extracted once drawn: decision time at 0.5 LSB overdrive | at most 20 ns | 10.153 ns | ss_cold | met on the schematic | extracted comparator |
+| Transistors, comparator: input-referred noise, an estimate from .noise | at most 0.6 mV | 0.3505 mV | ss_hot | met on the schematic | extracted comparator |
+| Model: SNDR of a -0.5 dBFS sine | at least 55 dB | 58.816 dB | ss_cold | met on the schematic | model, from the extracted DAC, switch and comparator |
+| Model: SFDR of a -0.5 dBFS sine | at least 70 dB | 66.085 dB | ss_cold | missed on the schematic (stretch) | model, from the extracted DAC, switch and comparator |
+| Model Monte Carlo: share of 1000 draws with no missing code and \|INL\| at most 1 LSB, offset excluded | at least 99 % | 99.2 % (99.2 to 99.9) | ss_cold sample 2 | met on the schematic | model, from the extracted DAC, switch and comparator |
+| Model run noise-free against the transistor DC-input codes | at most 1 LSB | 0.55902 LSB | tt | met on the schematic | model and the extracted DAC, switch and comparator |
 | Self-checking bench of the control logic against the model | at most 0 | 0 | tt | met | RTL and model |
 | Reset test in Icarus: outputs that stay unknown after reset | at most 0 | 0 | tt | met | RTL and gate netlist |
 | Stock OpenROAD flow: routing, DRC and antenna violations | at most 0 | 0 | tt | met | routed logic layout |
 | Stock OpenROAD flow: worst setup slack over the slow and fast corners with a 5% derate | at least 0 ns | 1.575 ns | tt | met | routed logic layout |
 | Stock OpenROAD flow: worst hold slack over the slow and fast corners with a 5% derate | at least 0 ns | 0.157 ns | tt | met | routed logic layout |
 | Control logic core area after the flow, reported | no limit | 4324.1 um2 | tt | measured (stretch) | routed logic layout |
-| Front end with the extracted DAC: top-plate parasitic Cp from the differential step, 4% of C at cap-low | at most 77 fF | 51.889 fF (48.061 to 51.889) | ss_hot | met on the schematic | extracted DAC, schematic switch and comparator |
-| Sampling switch: largest tracking tau over 0 to 1.2 V with the array, Cp and the 100 Ohm source | at most 25 ns | 2.933 ns (1.2512 to 2.933) | ss_cold | met on the schematic | schematic |
-| Sampling switch: variation of tau over 0 to 1.2 V, the source of tracking distortion | at most 1.5 ns | 1.0844 ns (0.2653 to 1.0844) | ss_cold | met on the schematic | schematic |
-| Sampling switches alone: SNDR of the held samples of a -0.5 dBFS sine at 29/64 of the sample rate | at least 58 dB | 67.102 dB (67.102 to 82.552) | ff_hot_lv | met on the schematic | schematic |
-| Sampling switches alone: SFDR of the same held samples, so that their cubic bow stays within 0.5 LSB | at least 63 dB | 67.269 dB (67.269 to 84.57) | ff_hot_lv | met on the schematic | schematic |
-| Sampling switch: droop of a held top plate over 750 ns after a 0.54 V DAC step | at most 0.25 LSB | 0.075342 LSB (0.00042735 to 0.075342) | ff_hot_lv | met on the schematic | schematic |
-| Sampling switch: smallest reverse bias of a junction on the held top plate, so none conducts | at least 0 V | 0.036952 V (0.036952 to 0.0388) | ff_hot | met on the schematic | schematic |
-| Comparator: 16 LSB decision at the 0.88 V common mode of d1, within the 31 ns high phase less the bridge delays | at most 25 ns | 10.852 ns | ss_cold | met on the schematic | schematic |
-| Whole circuit: largest difference between conversions of one DC level, numerical error or memory | at most 1 LSB | 0 LSB | tt | met on the schematic | extracted DAC, schematic blocks |
-| Whole circuit with the kit's mismatch: largest error from the endpoint line of the 16 DC inputs | at most 2 LSB | 0.8 LSB (0.66667 to 0.8) | tt sample 2 | met on the schematic | extracted DAC, schematic blocks |
-| DAC with its loads: c0's step within the 31 ns low phase, error at its end | at most 4 units | 0.00288 units (0.00021333 to 0.00288) | ss_cold | met on the schematic | extracted DAC, schematic blocks |
-| DAC with its loads: every step after c0 within the 31 ns low phase, largest error at its end | at most 0.25 LSB | 0.0077227 LSB (0.00085333 to 0.0077227) | ss_cold | met on the schematic | extracted DAC, schematic blocks |
-| Comparator with the kit's mismatch: offset change from the 0.6 V to the 0.88 V common mode (5 LSB), every sample | at most 11.7 mV | 1.4282 mV (0.0366 to 1.4282) | ss_cold sample 10 | met on the schematic | schematic |
-| Comparator with the kit's mismatch: mean and three sigma of the offset change from 0.6 V to 0.88 V | at least -11.7, at most 11.7 mV | -2.2023 mV (-2.2023 to 2.0681) | ss_cold, 3sigma of 10 samples | met on the schematic | schematic |
-| Comparator with the kit's mismatch: fitted sigma of the offset at the 0.6 V common mode, reported | no limit | 13.879 mV | ss_cold, sigma of 10 samples | measured on the schematic (stretch) | schematic |
-| Extracted DAC with its drivers, loaded by the sampling switches and comparator: largest error of a capacitor's top-plate step from its share of the array, gain removed | at most 0.5 LSB | 0.22709 LSB (0.15697 to 0.22709) | ff_hot | met | extracted DAC, schematic switch and comparator |
+| Front end with the extracted DAC: top-plate parasitic Cp from the differential step, 4% of C at cap-low | at most 77 fF | 72.382 fF (65.722 to 72.382) | ss_cold | met on the schematic | extracted DAC, switch and comparator |
+| Sampling switch: largest tracking tau over 0 to 1.2 V with the array, Cp and the 100 Ohm source | at most 25 ns | 2.9554 ns (1.2511 to 2.9554) | ss_cold | met on the schematic | extracted switch |
+| Sampling switch: variation of tau over 0 to 1.2 V, the source of tracking distortion | at most 1.5 ns | 1.1048 ns (0.26686 to 1.1048) | ss_cold | met on the schematic | extracted switch |
+| Sampling switches alone: SNDR of the held samples of a -0.5 dBFS sine at 29/64 of the sample rate | at least 58 dB | 67.282 dB (67.282 to 82.199) | ss_cold | met on the schematic | extracted switch |
+| Sampling switches alone: SFDR of the same held samples, so that their cubic bow stays within 0.5 LSB | at least 63 dB | 68.56 dB (68.56 to 84.248) | ff_hot_lv | met on the schematic | extracted switch |
+| Sampling switch: droop of a held top plate over 750 ns after a 0.54 V DAC step, held at 0 V, at 1.2 V and falling to 0 V | at most 0.25 LSB | 0.21585 LSB (0.0001282 to 0.21585) | ff_hot | met on the schematic | extracted switch |
+| Sampling switch: smallest reverse bias of a junction on the held top plate at 0 V, at 1.2 V and falling to 0 V, so none conducts | at least 0 V | 0.0014151 V (0.0014151 to 0.0026786) | ff_hot_lv | met on the schematic | extracted switch |
+| Comparator: input-referred noise at every corner, an estimate from .noise; highest at fast, 1.98 V, 85 C | at most 0.6 mV | 0.51267 mV (0.24553 to 0.51267) | ff_hot | met on the schematic | extracted comparator |
+| Model: SNDR of a -0.5 dBFS sine at fast, 1.98 V, 85 C, where the comparator noise is highest | at least 55 dB | 56.959 dB | ff_hot | met on the schematic | model, from the extracted DAC, switch and comparator |
+| Comparator: 16 LSB decision at the 0.88 V common mode of d1, within the 31 ns high phase less the bridge delays | at most 25 ns | 12.97 ns | ss_cold | met on the schematic | extracted comparator |
+| Whole circuit: largest difference between conversions of one DC level, numerical error or memory | at most 1 LSB | 0 LSB | tt | met on the schematic | extracted DAC, switch and comparator, schematic vcm_gen |
+| Whole circuit with the kit's mismatch: largest error from the endpoint line of the 16 DC inputs | at most 2 LSB | 0.8 LSB | tt sample 1 | met on the schematic | extracted DAC, switch and comparator, schematic vcm_gen |
+| DAC with its loads: c0's step from 6.25 ns after the falling edge, the latest the routed logic may deliver it, error at the next comparator edge | at most 4 units | 0.007808 units (0.00074667 to 0.007808) | ss_cold | met on the schematic | extracted DAC, switch and comparator, schematic vcm_gen |
+| DAC with its loads: every step after c0 from 6.25 ns after the falling edge, the latest the routed logic may deliver it, largest error at the next comparator edge | at most 0.25 LSB | 0.041941 LSB (0.0046933 to 0.041941) | ss_cold | met on the schematic | extracted DAC, switch and comparator, schematic vcm_gen |
+| Whole circuit: Vcm at the end of the first sample after power-down release, error from its settled value, 1 % of Vref/2 | at most 6 mV | 3.93 mV (2.5346 to 3.93) | ss_hot | met on the schematic | extracted DAC, switch and comparator, schematic vcm_gen |
+| Comparator with the kit's mismatch: offset change from the 0.6 V to the 0.88 V common mode (5 LSB), every sample | at most 11.7 mV | 1.4282 mV (0.0366 to 1.4282) | ss_cold sample 7 | met on the schematic | extracted comparator |
+| Comparator with the kit's mismatch: mean and three sigma of the offset change from 0.6 V to 0.88 V | at least -11.7, at most 11.7 mV | 2.5468 mV (-2.3576 to 2.5468) | ss_cold, 3sigma of 10 samples | met on the schematic | extracted comparator |
+| Comparator with the kit's mismatch: fitted sigma of the offset at the 0.6 V common mode, reported | no limit | 9.4215 mV | ss_cold, sigma of 10 samples | measured on the schematic (stretch) | extracted comparator |
+| Extracted DAC with its drivers, loaded by the sampling switches and comparator: largest error of a capacitor's top-plate step from its share of the array, gain removed | at most 0.5 LSB | 0.22121 LSB (0.15201 to 0.22121) | ff_hot | met | extracted DAC, schematic switch and comparator |
+| Extracted comparator with no mismatch, loaded by the logic's input cells: largest offset over the common modes 0.56 to 0.88 V | at most 1 mV | 0.45776 mV (0.12818 to 0.45776) | ff_hot | met | extracted comparator |
+| Extracted sampling switch: droop of a held top plate over 750 ns after a 0.54 V DAC step, held inputs from 0 to 1.2 V | at most 0.25 LSB | 0.21577 LSB (0.0001282 to 0.21577) | ff_hot | met | extracted switch |
 
 <!-- end of results table -->
 
-The static row has 1.2 LSB of margin at its worst corners. Its error is the
-quantisation of the 16 codes against the endpoint line: the codes step by 65 or
-66 a level and the error repeats with that fraction, with no bow.
+The static row has 1 LSB of margin at its worst corner (ss_hot). Its error is
+the quantisation of the 16 codes against the endpoint line: the codes step by
+65 or 66 a level, with no bow. The staircase steps inside a sampling phase,
+because the drawn switch couples 6.2 fF of input onto the held plate and a step
+during a conversion moved its code. The deck runs at reltol 5e-5, because at
+1e-4 one code at ss_cold moved by 1 LSB against a run at half of it.
 
-The drawn cdac passes the KLayout and Magic DRC decks with no error and matches
-its schematic in LVS (signoff/cdac.toml). It is 128.3 x 102.5 um (13151 um2).
-Its extraction shows 32 fF from each top plate to ground and none between top_p
-and top_n, which the grounded met4 line between the sides shields.
+The drawn cdac, comparator and sample_switch each pass the KLayout and Magic
+DRC decks with no error and match their schematics in LVS. The cdac is
+128.3 x 102.5 um (13151 um2), the comparator 18.8 x 34.9 um (656 um2) and the
+switch 22.7 x 16.2 um (368 um2). The DAC's extraction shows 32 fF from each top
+plate to ground and none between top_p and top_n, which the grounded met4 line
+between the sides shields.
 
 The comparator's offset is not corrected and moves the transfer by up to about
-18 LSB at 3 sigma (13.9 mV sigma over ten draws). Only its change along the
-common-mode path must fit the redundancy.
+12 LSB at 3 sigma (9.4 mV sigma over ten draws of the kit's mismatch on the
+drawn cell, 13.9 mV as first sized). Four times the pair's area took it to
+7.0 mV, but with the drawn switch it put Cp at 85 fF against 77 fF, so the pair
+kept its first area and the latch PMOS were made four times wider. Only the
+offset's change along the common-mode path must fit the redundancy.
 
-The noise row is the .noise figure. The bench also prints a hand estimate,
-4kT(2/3) over the pair's gm integrated across the integration window, which
-agrees within 3 %.
+The noise rows are the .noise figure. The bench also prints a hand estimate,
+4kT(2/3) over the pair's gm integrated across the integration window, taken
+from a replica of one input device, which reads 5 to 12 % below .noise at the
+five corners (a `signoff sim` run of the noise bench after the run above, with
+the replica at the pair's size).
+
+Several rows sit close to their limits, for the reasons below.
+
+| Row | Figure and limit | Cause |
+|---|---|---|
+| model_mc | 99.2 % against 99 % (second kit draw) | the drawn DAC's wiring leaves c0 and c1 short, so codes 272 and 752 are 0.54 LSB wide at ss_cold, and a draw whose offset changes most along the common-mode path loses one of them; the DAC is redrawn with even wiring in the next step |
+| frontend_cp | 72.4 fF against 77 fF (ss_cold) | the drawn switch's 1 x 2 um MIM and finger stripes add about 10 fF, the drawn comparator about 6 fF |
+| hold_droop, switch_droop | 0.216 LSB against 0.25 LSB (ff_hot) | about 1.3 nA of subthreshold leakage of the LVT NMOS at a 0 V input |
+| agreement | 0.56 LSB against 1 LSB (tt) | five of the 16 codes differ by one; the model's gain error is 3.02 % against 2.81 % on the transistors, and the cause was not isolated |
 
 The model's SFDR, a stretch row, is not met (section 3). Every planted fault is
-caught, as the faults section of the run shows: the switch wells left on vin
-while holding fail hold_droop (97.8 to 165.9 LSB), c0's bottom-plate strap under
-the top-plate trunk fails dac_weights (0.51 to 0.74 LSB), c5 typed one unit
-short in the capacitor table fails model_sndr (44.7 dB), and the redundant
-weight given to d6 fails logic_bench (348 failures).
+caught, as the faults sections of the run show: the switch wells left on vin
+while holding, now a patch of the layout script, fail hold_droop (0.98 to
+44.6 LSB), c0's bottom-plate strap under the top-plate trunk fails dac_weights
+(0.51 to 0.75 LSB), c5 typed one unit short in the capacitor table fails
+model_sndr (44.8 dB), the redundant weight given to d6 fails logic_bench (348
+failures), the comparator's dp straps run longer than their mirrors fail
+comparator_offset (5.3 to 12.7 mV), and the Vcm divider's upper arm left open
+fails wakeup_vcm (10.1 to 14.1 mV) while the wakeup row still reads 5.06 us.
 
 ## 3. Model
 
@@ -183,29 +213,39 @@ noise-free, at the same 16 DC inputs. The SNDR, DNL, INL and code record code in
 bisalt/measure.py has its own tests (tests/test_model.py, with records in
 tests/cases written by tests/cases/make_cases.py).
 
-In the run of section 2 the model gives 58.9 dB SNDR at ss_cold, and its SFDR of
-66.1 dB misses the 70 dB stretch row, which signoff/pending lists. With the
-parameters of a `signoff sim signoff/bisalt.toml model --corner ss_cold` run,
-taking out one source at a time from the noise-free model (66.3 dB) shows where
-the spurs come from: an ideal tracking tau raises the SFDR to 70.2 dB, ideal DAC
-steps to 69.3 dB and a zero held-sample error to 66.9 dB. The model's front end
-alone gives 68.9 dB SFDR for the 64-sample sine at 29/64 of the sample rate,
-against 69.4 dB for the transistor switches in the switch_track bench, so the
-tracking part is that of the switches. A higher SFDR needs a switch whose tau
-varies less over the swing, such as a bootstrapped one.
+In the run of section 2 the model gives 58.8 dB SNDR at ss_cold and 57.0 dB at
+ff_hot, where the comparator's noise is highest (0.51 mV), and its SFDR of
+66.1 dB at ss_cold misses the 70 dB stretch row, which signoff/pending lists.
+`scripts/sfdr_contributions.py` on that run's ss_cold parameters takes out one
+source at a time from the noise-free model (66.2 dB SFDR). The table below gives
+the result.
 
-Run noise-free in the same run, the model gives every one of the 16 transistor
-DC codes at tt exactly (0 LSB rms), with the same gain error of 2.19 %, and the
-16 inputs lie between 0.12 and 0.88 of a code from their transitions, so a gain
-difference of 0.3 % would show. The noise-free model's DNL is -0.46 LSB at codes
-272 and 752 and its INL 0.59 LSB. Both come from the drawn DAC's steps: with
-gain removed, c0 and c1 are 0.15 and 0.17 LSB short and c4 is 0.11 LSB long,
-within the 0.5 LSB of the dac_weights row. An offset that changes along the
-common-mode path moves those two transitions against the last decisions, so the
-Monte Carlo draws that miss a code are those with the largest offset change. The
-yield is 99.7 % for the second kit draw and 100 % for the other two. The model's
-steps are taken at one plate voltage, and a run with the plates started at 0.32
-and 0.88 V moved c0's step by 0.03 to 0.05 LSB.
+| Case | SNDR, dB | SFDR, dB |
+|---|---|---|
+| noise-free model | 59.11 | 66.19 |
+| tracking tau zero | 59.91 | 70.25 |
+| DAC steps in ideal ratio, same gain | 60.68 | 68.81 |
+| held-sample error zero | 59.39 | 66.77 |
+
+The model's front end alone gives 68.8 dB SFDR for the 64-sample sine at 29/64
+of the sample rate, against 69.6 dB for the drawn switches in the switch_track
+bench at ss_cold, so the tracking part is that of the switches. A higher SFDR
+needs a switch whose tau varies less over the swing, such as a bootstrapped one.
+
+Run noise-free in the same run, the model gives 11 of the 16 transistor DC codes
+at tt exactly, and the other five by one code (0.56 LSB rms), the two end ones
+among them. Its gain error is 3.02 % against 2.81 % on the transistors. The
+noise-free model's DNL at ss_cold is -0.46 LSB at codes 272 and 752 and its INL
+0.61 LSB. Both come from the drawn DAC's steps: with gain removed, c0 and c1
+are short and c4 is long, within the 0.5 LSB of the dac_weights row. The
+transistor code widths about those codes agree with the model's within the
+1/8 LSB that `make transitions` resolves (doc/design_review.rst, section 7). An
+offset that changes along the common-mode path moves those two transitions
+against the last decisions, so the Monte Carlo draws that miss a code are those
+with the largest offset change. The yield is 99.2 % for the second kit draw and
+99.8 and 99.9 % for the other two. The model's steps are taken at one plate
+voltage, and a run with the plates started at 0.32 and 0.88 V moved c0's step by
+0.03 to 0.05 LSB.
 
 ## 4. Logic
 
@@ -230,7 +270,7 @@ timing section.
 On a fresh machine of this project's kind, two commands are needed:
 
 ```
-make signoff     # builds the d_cosim library, the gate netlist and the DAC layout, then runs signoff on every configuration
+make signoff     # builds the d_cosim library, the gate netlist and the three layouts, then runs signoff on every configuration
 make test        # the DAC generator check, the logic bench on the RTL and the pytest tests
 ```
 
@@ -242,13 +282,17 @@ Debian 13's does. To run `signoff sim` or a script by hand, activate it first
 (`. build/venv/bin/activate`).
 
 `.ci/run` installs what it uses and runs `make build`, `make test` and
-`make signoff`, then prints signoff/pending. `make signoff` runs the two
-configurations side by side: signoff/bisalt.toml (kind models, every row on the
-transistors) on 7 cores and signoff/cdac.toml (kind analog, DRC, LVS and the
-extracted DAC's row) on 1, because the second needs about 8 CPU minutes.
+`make signoff`, then prints signoff/pending. `make signoff` runs
+signoff/bisalt.toml (kind models, every row on the transistors) on 7 cores, and
+beside it the drawn leaves' configurations (kind analog, DRC, LVS and each
+leaf's own row on its extraction) one after another on the eighth:
+signoff/cdac.toml, signoff/comparator.toml and signoff/sample_switch.toml, which
+take about 4, 6.5 and 0.2 minutes.
 
 The project needs the `signoff` command, which judges every row against the
-locked limits in signoff/bisalt.limits.toml and signoff/cdac.limits.toml. Its
+locked limits in signoff/*.limits.toml. Those of vcm_gen, bisalt_core and
+bisalt_macro belong to later steps and no configuration includes them yet
+(signoff/pending). Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
@@ -262,22 +306,24 @@ doc/design_review.rst.
 | `make sine-corners` | the whole-circuit sine at the five locked corners, with the third harmonic split between the held samples and the conversion |
 | `make transitions` | the transistor code widths about codes 272, 512 and 752 at ss_cold and ff_hot_lv beside the model's (benches/searches.toml) |
 | `PYTHONPATH=. python3 scripts/sfdr_contributions.py RUN/model_parameters.json` | the model's SNDR and SFDR with one error source removed at a time, from a model bench run |
-| `make cdac-png` | the layout picture doc/cdac_layout.png, with $PYTHON_EXE's klayout module |
+| `make cdac-png`, `make comparator-png`, `make sample_switch-png` | the layout pictures in doc/, with $PYTHON_EXE's klayout module |
 | `make gates-test`, `make reset-test`, `make cosim-smoke` | the logic bench on the gate netlist, the reset test, and a short d_cosim run |
 | `make datasheet-plots`, `python3 scripts/datasheet_table.py LABEL` | the datasheet's curves and the specification tables of the datasheet and this README, from a whole signoff run in build/signoff |
 
 ## 6. Run time
 
-The clean-clone `.ci/run` of section 2 took 25.8 minutes on 8 cores (a second
-clean-clone run, of commit ab8a7d2, gave the same figures in 23.4 minutes). The
-models configuration's rows took 22.2 minutes and its three faults 3.2 minutes
-after them, while the drawn DAC's checks and fault ran beside them on one core.
-Its simulations add up to about 150 CPU minutes. The longest single runs are the
-sine bench (70 us of whole circuit, 14.1 minutes), the gate-level power bench
-(13.3 minutes), the agreement bench (9.5 minutes, its static deck and the
-model's block decks at tt) and the eight static runs (6.3 to 7.9 minutes each).
-The model bench took 3.2 minutes, each Monte Carlo sample about 5 minutes and
-the flow 2.3 minutes. The whole-circuit decks run at reltol 1e-4 with KLU and
-device bypass, which cut the static run by 1.6 times against the plain solver
-with the same codes. Each bench's `minutes` in signoff/bisalt.toml is at least
-three times its run in that whole run.
+The clean-clone `.ci/run` of section 2 took 32.1 minutes on 8 cores (182 CPU
+minutes), two minutes over the 30 minutes aimed at. The models configuration's
+rows took 24.3 minutes and its four faults 7.3 minutes after them, while the
+drawn leaves' checks and faults ran beside them on one core for 10.7 minutes.
+The longest single runs are the gate-level power bench (13.7 minutes), the
+three Monte Carlo samples (10.6 to 12.8 minutes each, most of it the 32 drawn
+comparators of the mismatch banks), the sine bench (70 us of whole circuit,
+10.5 minutes), the agreement bench (9.7 minutes, its static deck and the model's
+block decks at tt) and the eight static runs (5.7 to 7.0 minutes each). The
+Vcm fault reruns the wake-up bench at five corners, and the c5 fault the model
+bench at ss_cold. The minutes over the aim come from the static deck's tighter
+tolerance, reltol 5e-5 against 1e-4, and the larger banks. The other
+whole-circuit decks run at reltol 1e-4 with KLU and device bypass. Each bench's
+`minutes` in signoff/bisalt.toml is at least three times its run in that whole
+run.

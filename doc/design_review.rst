@@ -522,9 +522,13 @@ with the extracted cdac.
 The tau variation is largest at ff, 1.98 V, 0 C with passives high (1.15 ns),
 above its 1.08 ns at ss_cold, which is why switch_tau_var now runs at every
 locked corner. The decision bench ran with the first-cut switch, which it does
-not contain. vcm_settle (benches/vcm_settle.sp) has no row: Vcm sets only c9's
-half-unit step, so 8.6 mV at the first sample moves that step by about
-0.015 LSB, and the whole-circuit wakeup row covers the wake-up itself. No block
+not contain. Vcm at the first sample now has the whole-circuit row wakeup_vcm,
+and vcm_settle, which runs the logic in d_cosim with c9's load on vcm, serves
+the drawn generator's locked row in a later step. On the 2 x 300 kOhm divider
+its crossing runs gave 1.55 to 3.53 mV at the first sample (ff_hv_hot_phigh
+worst), and the DAC settling bench with its moves at 6.25 ns gave at most
+0.0034 units on c0 and 0.0119 LSB on the later steps (ss_cold_plow worst). The
+crossings were not run again on the drawn comparator and switch. No block
 missed a row at a crossing, so no crossing corner was added to the sign-off
 configuration.
 

@@ -75,7 +75,7 @@ is blocked without changing the extraction is left to the assembled core.
 ## 2. Results
 
 The table below is the specification table of the whole `signoff run` of
-2026-12-25, the run of `.ci/run` on a clean clone of commit 871528a, with every
+2026-12-25, the run of `.ci/run` on a clean clone of commit abe1263, with every
 row of signoff/bisalt.toml, signoff/cdac.toml, signoff/comparator.toml and
 signoff/sample_switch.toml. It is written from that run by
 `scripts/datasheet_table.py`, which also writes the datasheet's table. Every
@@ -158,9 +158,8 @@ offset's change along the common-mode path must fit the redundancy.
 
 The noise rows are the .noise figure. The bench also prints a hand estimate,
 4kT(2/3) over the pair's gm integrated across the integration window, taken
-from a replica of one input device, which reads 5 to 12 % below .noise at the
-five corners (a `signoff sim` run of the noise bench after the run above, with
-the replica at the pair's size).
+from a replica of one input device, which reads 6 to 12 % below .noise at the
+five corners.
 
 Several rows sit close to their limits, for the reasons below.
 
@@ -312,10 +311,12 @@ doc/design_review.rst.
 
 ## 6. Run time
 
-The clean-clone `.ci/run` of section 2 took 32.1 minutes on 8 cores (182 CPU
-minutes), two minutes over the 30 minutes aimed at. The models configuration's
-rows took 24.3 minutes and its four faults 7.3 minutes after them, while the
-drawn leaves' checks and faults ran beside them on one core for 10.7 minutes.
+The clean-clone `.ci/run` of section 2 took 33.2 minutes on 8 cores (191 CPU
+minutes), three minutes over the 30 minutes aimed at. An earlier clean-clone
+run, of commit 871528a, gave the same tables in 32.1 minutes. The models
+configuration's rows took 25.4 minutes and its four faults 7.2 minutes after
+them, while the drawn leaves' checks and faults ran beside them on one core for
+11.8 minutes.
 The longest single runs are the gate-level power bench (13.7 minutes), the
 three Monte Carlo samples (10.6 to 12.8 minutes each, most of it the 32 drawn
 comparators of the mismatch banks), the sine bench (70 us of whole circuit,

@@ -384,6 +384,11 @@ below gives each run.
      - reltol 1e-5, vntol 1e-7, abstol 1e-13 (drawn comparator)
      - 0.51267 mV
      - 0.51267 mV
+   * - comparator_cm
+     - ss_cold, ten kit draws
+     - reltol 1e-5, vntol 1e-7, abstol 1e-13 (drawn comparator, search ended within 1 mV when undecided)
+     - largest change 1.42822 mV, three sigma 2.5468 mV, sigma 9.4215 mV
+     - 1.42822 mV, 2.5476 mV, 9.4215 mV
    * - transitions (command)
      - ss_cold
      - each deck's own; transitions reltol 1e-4 (schematic switch and comparator)

@@ -532,10 +532,13 @@ and vcm_settle, which runs the logic in d_cosim with c9's load on vcm, serves
 the drawn generator's locked row in a later step. On the 2 x 300 kOhm divider
 its crossing runs gave 1.55 to 3.53 mV at the first sample (ff_hv_hot_phigh
 worst), and the DAC settling bench with its moves at 6.25 ns gave at most
-0.0034 units on c0 and 0.0119 LSB on the later steps (ss_cold_plow worst). The
-crossings were not run again on the drawn comparator and switch. No block
-missed a row at a crossing, so no crossing corner was added to the sign-off
-configuration.
+0.0034 units on c0 and 0.0119 LSB on the later steps (ss_cold_plow worst).
+``make crossings`` ran again on commit 08f0c44 with the drawn comparator and
+switch: decision 9.46 ns and decision_088 11.8 ns (ss_cold_plow), tau at most
+2.32 ns with 1.15 ns of variation, track SNDR and SFDR at least 68.1 and 69.6 dB,
+hold droop at most 0.148 LSB and hold margin at least 1.37 mV (ff_lv_cold_plow),
+c0 0.0033 units and later steps 0.0119 LSB. No block missed a row at a
+crossing, so no crossing corner was added to the sign-off configuration.
 
 6. Review of the signed-off macro
 ---------------------------------

@@ -12,7 +12,7 @@ from bisalt import measure
 RELEASE = 0.5e-6                  # pd release in the wakeup bench, s
 
 
-def sine(trace, vdd, plates=None):
+def sine(trace, vdd, plates):
     conversions = measure.codes_at_valid(trace, vdd)
     if len(conversions) < 65:
         raise measure.TraceError(f"{len(conversions)} codes, 64 after the first are needed")
@@ -20,13 +20,13 @@ def sine(trace, vdd, plates=None):
     figures = measure.spectrum(record)
     if figures["signal_bin"] != 29:
         raise measure.TraceError(f"the signal fell in bin {figures['signal_bin']}, not 29")
-    split = {} if plates is None else held_split(plates, vdd, conversions[-64:])
+    split = held_split(plates, vdd, conversions[-64:], figures["signal_bin"])
     return {"sndr_db": figures["sndr_db"], "sfdr_db": figures["sfdr_db"], "enob": figures["enob"],
             "hd3_dbc": measure.harmonic_dbc(record, 3), "hd3_lsb": measure.harmonic_amplitude(record, 3), **split,
             "codes": len(record), "code_min": min(record), "code_max": max(record)}
 
 
-def held_split(plates, vdd, conversions):
+def held_split(plates, vdd, conversions, signal_bin):
     """Third harmonic of the held samples and what the conversion adds to them (LSB of the codes).
 
     The conversion's share is the third harmonic of the codes less their
@@ -37,8 +37,7 @@ def held_split(plates, vdd, conversions):
     gain, offset = np.polyfit(held, codes, 1)
     return {"held_sfdr_db": measure.spectrum(held)["sfdr_db"],
             "held_hd3_lsb": measure.harmonic_amplitude(gain * held, 3),
-            "conversion_hd3_lsb": measure.harmonic_amplitude(codes - (gain * held + offset), 3,
-                                                             measure.spectrum(codes)["signal_bin"]),
+            "conversion_hd3_lsb": measure.harmonic_amplitude(codes - (gain * held + offset), 3, signal_bin),
             "held_gain_codes_per_v": gain}
 
 

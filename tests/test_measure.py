@@ -276,7 +276,7 @@ def test_sine_needs_its_plates(tmp_path):
     write_trace(tmp_path / "trace.txt", codes=(5, 1000))
     trace = measure.read_trace(tmp_path / "trace.txt")
     with pytest.raises(measure.TraceError, match="no opening"):
-        post.held_split(measure.read_trace(tmp_path / "trace.txt") | {
+        post.held_split(trace | {
             "v(xdut.sample)": np.zeros_like(trace["time"]),
             "v(xdut.xcore.top_p)": np.zeros_like(trace["time"]),
-            "v(xdut.xcore.top_n)": np.zeros_like(trace["time"])}, 1.8, measure.codes_at_valid(trace, 1.8))
+            "v(xdut.xcore.top_n)": np.zeros_like(trace["time"])}, 1.8, measure.codes_at_valid(trace, 1.8), 29)

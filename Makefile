@@ -65,60 +65,38 @@ cdac-check:
 	python3 cells/gen_cdac.py | cmp -s - cells/cdac.spice || { echo "cells/cdac.spice differs from cells/gen_cdac.py"; exit 1; }
 
 # ------------------------------------------------------------
-# DAC layout
+# Layouts
 # ------------------------------------------------------------
-# Magic runs the layout script with the kit's device generators. It would go on
-# after a Tcl error, so the run counts only when the script printed its size.
+# Magic runs each drawn block's layout script with the kit's device generators.
+# It would go on after a Tcl error, so a run counts only when the script printed
+# its size line.
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := cdac comparator sample_switch
 
-cdac-gds: $(BUILD)/cdac.gds
+$(addsuffix -gds,$(LAYOUTS)): %-gds: $(BUILD)/%.gds
 
-$(BUILD)/cdac.gds: cells/cdac_layout.tcl cells/gen_cdac.py
+# the DAC's script reads the capacitor table of its netlist generator
+$(BUILD)/cdac.gds: cells/gen_cdac.py
+
+$(BUILD)/%.gds: cells/%_layout.tcl
 	mkdir -p $(BUILD)
 	rm -f $@
-	CDAC_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) cells/cdac_layout.tcl < /dev/null > $(BUILD)/cdac_layout.log 2>&1
-	@grep -q '^cdac .* um$$' $(BUILD)/cdac_layout.log && test -f $@ \
-		|| { grep -i error $(BUILD)/cdac_layout.log | head -5; rm -f $@; exit 1; }
+	LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/$*_layout.log 2>&1
+	@grep -q '^$* .* um$$' $(BUILD)/$*_layout.log && test -f $@ \
+		|| { grep -i error $(BUILD)/$*_layout.log | head -5; rm -f $@; exit 1; }
 
-# ------------------------------------------------------------
-# Comparator layout
-# ------------------------------------------------------------
-comparator-gds: $(BUILD)/comparator.gds
+# pictures of the layouts for the documents, each at its own width in pixels
+cdac-png: WIDTH := 1000
+comparator-png: WIDTH := 500
+sample_switch-png: WIDTH := 900
 
-$(BUILD)/comparator.gds: cells/comparator_layout.tcl
-	mkdir -p $(BUILD)
-	rm -f $@
-	COMPARATOR_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) cells/comparator_layout.tcl < /dev/null > $(BUILD)/comparator_layout.log 2>&1
-	@grep -q '^comparator .* um$$' $(BUILD)/comparator_layout.log && test -f $@ \
-		|| { grep -i error $(BUILD)/comparator_layout.log | head -5; rm -f $@; exit 1; }
-
-comparator-png: $(BUILD)/comparator.gds
-	$(PYTHON_EXE) scripts/layout_png.py $< doc/comparator_layout.png 500
+$(addsuffix -png,$(LAYOUTS)): %-png: $(BUILD)/%.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/$*_layout.png $(WIDTH)
 
 # datasheet curves from the whole signoff run in build/signoff
 datasheet-plots:
 	PYTHONPATH=. python3 scripts/datasheet_plots.py $(BUILD)/signoff/bisalt doc
-
-# picture of the layout for the documents
-cdac-png: $(BUILD)/cdac.gds
-	$(PYTHON_EXE) scripts/layout_png.py $< doc/cdac_layout.png 1000
-
-# ------------------------------------------------------------
-# Sampling switch layout
-# ------------------------------------------------------------
-# Run like the DAC's: the size line is the sign of a whole run.
-sample_switch-gds: $(BUILD)/sample_switch.gds
-
-$(BUILD)/sample_switch.gds: cells/sample_switch_layout.tcl
-	mkdir -p $(BUILD)
-	rm -f $@
-	SWITCH_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) cells/sample_switch_layout.tcl < /dev/null > $(BUILD)/sample_switch_layout.log 2>&1
-	@grep -q '^sample_switch .* um$$' $(BUILD)/sample_switch_layout.log && test -f $@ \
-		|| { grep -i error $(BUILD)/sample_switch_layout.log | head -5; rm -f $@; exit 1; }
-
-sample_switch-png: $(BUILD)/sample_switch.gds
-	$(PYTHON_EXE) scripts/layout_png.py $< doc/sample_switch_layout.png 900
 
 # ------------------------------------------------------------
 # d_cosim library

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/cdac_layout.tcl
 #
-# Run from the project root; it writes build/cdac.gds (or $CDAC_GDS). The MOS
+# Run from the project root; it writes build/cdac.gds (or $LAYOUT_GDS). The MOS
 # devices come from the kit's generators, and everything else is painted as
 # straight boxes. Each side is its own segmented common-centroid array, and the
 # n side is the mirror image of the p side about a grounded met4 line.
@@ -18,7 +18,7 @@ for units in UNITS:
 }]
 set units [lmap {n wn wp} $table {set n}]
 foreach {n wn wp} $table { lappend driver_w [list $wn $wp] }
-set out   [expr {[info exists env(CDAC_GDS)] ? $env(CDAC_GDS) : "build/cdac.gds"}]
+set out   [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/cdac.gds"}]
 
 # ------------------------------------------------------------
 # Dimensions (um)

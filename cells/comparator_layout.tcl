@@ -3,14 +3,14 @@
 # ------------------------------------------------------------
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/comparator_layout.tcl
 #
-# Run from the project root; it writes build/comparator.gds (or $COMPARATOR_GDS).
+# Run from the project root; it writes build/comparator.gds (or $LAYOUT_GDS).
 # The devices come from the kit's generators with their tap rings, and the
 # wires are straight boxes. The p side (inp, dp, xp) is drawn on the left and
 # mirrored onto the right, with clkb on the centre line. The cell carries no
 # fill-block layer: read back by Magic it shields every wire from the
 # substrate, and the extracted capacitance of dp fell from 8.6 to 2.7 fF.
 
-set out [expr {[info exists env(COMPARATOR_GDS)] ? $env(COMPARATOR_GDS) : "build/comparator.gds"}]
+set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/comparator.gds"}]
 
 # ------------------------------------------------------------
 # Sizes (um), as in cells/comparator.spice

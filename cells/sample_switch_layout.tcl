@@ -4,10 +4,10 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/sample_switch_layout.tcl
 #
 # Run from the project root; it writes build/sample_switch.gds (or
-# $SWITCH_GDS). The MOS devices and the resistor come from the kit's
+# $LAYOUT_GDS). The MOS devices and the resistor come from the kit's
 # generators, and the wells, the MIM and every wire are painted as boxes.
 
-set out [expr {[info exists env(SWITCH_GDS)] ? $env(SWITCH_GDS) : "build/sample_switch.gds"}]
+set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/sample_switch.gds"}]
 
 # ------------------------------------------------------------
 # Floorplan (um)

@@ -11,6 +11,7 @@ COSIM_RTL  := $(RTL) rtl/sar_ctrl_cosim.sv
 CELL_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY    := $(CELL_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE  := $(CELL_LIB)/spice/sky130_fd_sc_hd.spice
+LAYOUTS    := cdac comparator sample_switch vcm_gen bisalt_core
 
 # Every Python command, signoff's post commands and command benches included,
 # runs in the project's virtual environment, because the system python3 may
@@ -18,12 +19,12 @@ KIT_SPICE  := $(CELL_LIB)/spice/sky130_fd_sc_hd.spice
 VENV       := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: venv build test signoff crossings sine-corners transitions cdac-check cdac-gds cdac-png comparator-gds comparator-png sample_switch-gds sample_switch-png cosim gates rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
+.PHONY: venv build test signoff crossings sine-corners transitions cdac-check $(addsuffix -gds,$(LAYOUTS)) $(addsuffix -png,$(LAYOUTS)) cosim gates rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
 
 # ------------------------------------------------------------
 # Top-level targets
 # ------------------------------------------------------------
-build: venv cosim gates cdac-gds comparator-gds sample_switch-gds
+build: venv cosim gates cdac-gds comparator-gds sample_switch-gds vcm_gen-gds
 
 test: venv cdac-check rtl-test
 	python3 -m pytest -q tests
@@ -72,12 +73,14 @@ cdac-check:
 # its size line.
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := cdac comparator sample_switch
 
 $(addsuffix -gds,$(LAYOUTS)): %-gds: $(BUILD)/%.gds
 
 # the DAC's script reads the capacitor table of its netlist generator
 $(BUILD)/cdac.gds: cells/gen_cdac.py
+
+# the core's script places the drawn leaves
+$(BUILD)/bisalt_core.gds: $(addprefix $(BUILD)/,cdac.gds comparator.gds sample_switch.gds vcm_gen.gds)
 
 $(BUILD)/%.gds: cells/%_layout.tcl
 	mkdir -p $(BUILD)
@@ -90,6 +93,8 @@ $(BUILD)/%.gds: cells/%_layout.tcl
 cdac-png: WIDTH := 1000
 comparator-png: WIDTH := 500
 sample_switch-png: WIDTH := 900
+vcm_gen-png: WIDTH := 700
+bisalt_core-png: WIDTH := 1000
 
 $(addsuffix -png,$(LAYOUTS)): %-png: $(BUILD)/%.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/$*_layout.png $(WIDTH)

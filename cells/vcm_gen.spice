@@ -20,8 +20,45 @@ XMS    top   en_b    vref vref sky130_fd_pr__pfet_01v8  w=4    l=0.15 as=1.16  a
 * tt). The first sample after release has seen no such charge, so higher arms
 * widen its error from settled even when vcm settles fast: 500 kOhm arms with
 * 2.5 pF gave 8.8 mV at ss_hot in the vcm_settle bench, against 6 mV (1 %).
-XRT    top   vcm     vss       sky130_fd_pr__res_high_po_0p35 l=300  $ 299 kOhm at tt, 273 to 341 kOhm over the corners
-XRB    vcm   vss     vss       sky130_fd_pr__res_high_po_0p35 l=300  $ matches the upper arm
+* Each arm is 14 segments in series, interleaved with the other arm's between
+* a dummy at each end. Every segment brings its own heads, about 1 kOhm, so
+* 14 x 20.5 um of body gives the 299 kOhm of one 300 um device at tt.
+
+* upper arm, top to vcm
+XRT1   top   nt1   vss  sky130_fd_pr__res_high_po_0p35 l=20.5  $ arm 299 kOhm at tt, 272 to 340 kOhm from ff_hot to ss_hot
+XRT2   nt1   nt2   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRT3   nt2   nt3   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRT4   nt3   nt4   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRT5   nt4   nt5   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRT6   nt5   nt6   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRT7   nt6   nt7   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRT8   nt7   nt8   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRT9   nt8   nt9   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRT10  nt9   nt10  vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRT11  nt10  nt11  vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRT12  nt11  nt12  vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRT13  nt12  nt13  vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRT14  nt13  vcm   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+
+* lower arm, vcm to vss
+XRB1   vcm   nb1   vss  sky130_fd_pr__res_high_po_0p35 l=20.5  $ matches the upper arm
+XRB2   nb1   nb2   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRB3   nb2   nb3   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRB4   nb3   nb4   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRB5   nb4   nb5   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRB6   nb5   nb6   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRB7   nb6   nb7   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRB8   nb7   nb8   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRB9   nb8   nb9   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRB10  nb9   nb10  vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRB11  nb10  nb11  vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRB12  nb11  nb12  vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRB13  nb12  nb13  vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+XRB14  nb13  vss   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
+
+* end dummies
+XRD1   vss   vss   vss  sky130_fd_pr__res_high_po_0p35 l=20.5  $ as a segment, so the end segments etch alike
+XRD2   vss   vss   vss  sky130_fd_pr__res_high_po_0p35 l=20.5
 
 * decoupling, about 2 pF
 * With the 150 kOhm source this gives tau of about 0.3 us at tt and 0.39 us at
@@ -30,8 +67,5 @@ XRB    vcm   vss     vss       sky130_fd_pr__res_high_po_0p35 l=300  $ matches t
 * step by about 0.015 LSB.
 XCD1   vcm   vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 0.98 pF at tt
 XCD2   vcm   vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* wiring
-CWV    vcm   vss  10f  $ estimated route to both DAC arrays and the pin
 
 .ends vcm_gen

@@ -6,7 +6,9 @@
 # Run from the project root; it writes build/cdac.gds (or $LAYOUT_GDS). The MOS
 # devices come from the kit's generators, and everything else is painted as
 # straight boxes. Each side is its own segmented common-centroid array, and the
-# n side is the mirror image of the p side about a grounded met4 line.
+# n side is the mirror image of the p side about the centre line, where both
+# top plates leave the array and run down to the lower edge. A unit's weight
+# follows the wiring that its bottom plate sees, so every unit is drawn alike.
 
 # capacitor table and driver widths from the netlist generator
 set table [exec python3 -c {
@@ -23,33 +25,67 @@ set out   [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/cdac.
 # ------------------------------------------------------------
 # Dimensions (um)
 # ------------------------------------------------------------
-# The unit pitch keeps every capm 1.34 um from met3 of another plate.
+# The unit pitch keeps every capm 1.34 um from met3 of another plate. Column 0
+# is the one next to the centre line; the dummy column between the two sides
+# lies under the trunks.
 set pitch_x    3.7
 set pitch_y    3.8
 set side       16
 set half       8
-set x_p        5.8
+set x_ring     2.1
+set inner      2.7
 set y_array    37.6
-set slot_x0   -0.3
-set slot_dx    0.42
-set max_nets   6
 
+# plate met3 beyond the capm
+set plate_side 0.34
+set plate_lo   0.45
+set plate_hi   0.46
+
+# strap slots across a column; the two outer ones hold grounded guards, which
+# shield the straps inside from the row lines over the column gaps
+set slot_u0   -0.26
+set slot_dx    0.36
+set slots_max  8
+set strap_w    0.14
+
+set x_centre   [expr {$x_ring + 2 + $inner + $side * $pitch_x}]
+set width      [expr {2 * $x_centre}]
 set y_ring_b   [expr {$y_array - $pitch_y}]
 set y_ring_t   [expr {$y_array + $side * $pitch_y}]
-set x_ring     [expr {$x_p - $pitch_x}]
-set x_centre   [expr {$x_p + ($side - 1) * $pitch_x + 2.85}]
-set width      [expr {2 * $x_centre}]
 set y_top      [expr {$y_ring_t + 4.1}]
+
+# A row line only 0.6 um wide, over the middle of the capm, keeps most of
+# its fringe on its own plate and out of the row gaps, where it would reach the
+# ground bands. The lines pass the last capm by as much at both ends.
+set line_lo    0.7
+set line_hi    1.3
+set trunk_in   1.04
+set trunk_out  1.34
+set line_end   [expr {$inner - $trunk_in}]
+set shield_in  [expr {$trunk_out + 0.6}]
+set shield_out [expr {$trunk_out + 1.1}]
+set shield_m3  2.6
+
+# The two outer rows miss the fringe of a row line beyond their gap, and
+# column 0 gains the fringe of the trunk beside it. Their lines make up for
+# both: 55 nm wider towards the dummy rows, and 0.4 um wide over column 0.
+set edge_extra 0.055
+set inner_w    0.4
+
+# ground bands under the row gaps, clear of the lip via pads
+set band_lo   -1.5
+set band_hi   -0.60
 
 # driver rows, links and rails
 set y_n        5.6
 set y_p        15.7
 set y_link     9.0
-set y_jog      24.57
 set y_bus0     31.0
 set bus_dy     0.6
+set slice_x0   3.7
 set slice_dx   5.6
 set device_dx  2.5
+set x_vcm_tie  1.2
 set rail_y     {vss 1.3 vcm_low 2.3 vdd 21.6 vref 22.6 vcm 23.6}
 
 # ------------------------------------------------------------
@@ -65,14 +101,20 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# x measured from x0 in direction d (+1 on the p side, -1 on the n side)
+# x measured from x0 in direction d (-1 on the p side, +1 on the n side)
 proc lrect {layer x0 d u1 y1 u2 y2} {
     rect $layer [expr {$x0 + $d * $u1}] $y1 [expr {$x0 + $d * $u2}] $y2
 }
 
-proc pin {text layer x y} {
+proc net_label {text layer x y} {
     box [um $x] [um $y] [um $x] [um $y]
     label $text c $layer
+}
+
+proc port_pin {text layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $text c $layer
+    port make
 }
 
 proc via1 {x y} {
@@ -89,6 +131,16 @@ proc via2 {x y} {
 
 proc mcon {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Magic writes as many cuts as a via box holds; its metals grow around it,
+# less across a strap or a lip
+set via_metals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}}
+proc vias {kind x1 y1 x2 y2 {grow_x 0.06} {grow_y 0.06}} {
+    foreach layer [dict get $::via_metals $kind] {
+        rect $layer [expr {$x1 - $grow_x}] [expr {$y1 - $grow_y}] [expr {$x2 + $grow_x}] [expr {$y2 + $grow_y}]
+    }
+    rect $kind $x1 $y1 $x2 $y2
 }
 
 # ------------------------------------------------------------
@@ -202,12 +254,13 @@ for {set r 0} {$r < $side} {incr r} {
     }
 }
 
-# strap slots: the nets of each column in order, one met2 strap each
+# strap slots: guard, nets in order, grounded fill, guard
 for {set c 0} {$c < $side} {incr c} {
     set found {}
     for {set r 0} {$r < $side} {incr r} { lappend found $net($r,$c) }
-    set slots($c) [lsearch -all -inline -not -exact [lsort -dictionary -unique $found] empty]
-    if {[llength $slots($c)] > $max_nets} { error "column $c carries more than $max_nets nets" }
+    set slots($c) [concat vss [lsearch -all -inline -not -exact [lsort -dictionary -unique $found] empty]]
+    if {[llength $slots($c)] > $slots_max - 1} { error "column $c carries more than [expr {$slots_max - 2}] nets" }
+    while {[llength $slots($c)] < $slots_max} { lappend slots($c) vss }
 }
 
 # ------------------------------------------------------------
@@ -237,124 +290,207 @@ proc place {kind w x y} {
 }
 
 # ------------------------------------------------------------
-# Unit capacitors
+# Unit capacitors and straps
 # ------------------------------------------------------------
-# x0 is the capm edge nearer the trunk and d points away from it. The plate
-# has a lip on its lower side that carries the via to the met2 strap.
-proc unit {x0 d y slot} {
-    lrect m3 $x0 $d -0.34 [expr {$y - 0.45}] 2.34 [expr {$y + 2.14}]
-    lrect mimcap $x0 $d 0 $y 2 [expr {$y + 2}]
-    lrect mimcc $x0 $d 0.16 [expr {$y + 0.16}] 1.84 [expr {$y + 1.84}]
-    if {$slot ne ""} {
-        set u [expr {$::slot_x0 + $::slot_dx * $slot}]
-        lrect via2 $x0 $d $u [expr {$y - 0.40}] [expr {$u + 0.28}] [expr {$y - 0.12}]
-    }
-}
+# x0 is the capm edge nearer the centre line and d points away from it.
+proc row_y {r} { expr {$::y_array + $r * $::pitch_y} }
 
-proc column_x {c d} {
-    expr {$d > 0 ? $::x_p + $c * $::pitch_x : 2 * $::x_centre - $::x_p - $c * $::pitch_x}
-}
+proc column_x {c d} { expr {$::x_centre + $d * ($::inner + $c * $::pitch_x)} }
 
-proc slot_x {c d slot} {
-    expr {[column_x $c $d] + $d * ($::slot_x0 + $::slot_dx * $slot + 0.14)}
-}
+proc slot_x {c d slot} { expr {[column_x $c $d] + $d * ($::slot_u0 + $::slot_dx * $slot)} }
 
 proc bus_y {name} { expr {$::y_bus0 - $name * $::bus_dy} }
 
-foreach {d side_name} {1 p -1 n} {
+proc plate {x y} {
+    rect m3 [expr {$x - $::plate_side}] [expr {$y - $::plate_lo}] \
+            [expr {$x + 2 + $::plate_side}] [expr {$y + 2 + $::plate_hi}]
+    rect mimcap $x $y [expr {$x + 2}] [expr {$y + 2}]
+}
+
+# capm contact under the row line, h tall
+proc unit {x0 d y h} {
+    set x [expr {$d < 0 ? $x0 - 2 : $x0}]
+    set mid [expr {$y + 0.5 * ($::line_lo + $::line_hi)}]
+    plate $x $y
+    rect mimcc [expr {$x + 0.16}] [expr {$mid - $h / 2}] [expr {$x + 1.84}] [expr {$mid + $h / 2}]
+}
+
+set y_strap_top [expr {[row_y [expr {$side - 1}]] - 0.06}]
+foreach {d side_name} {-1 p 1 n} {
     for {set c 0} {$c < $side} {incr c} {
         set x0 [column_x $c $d]
-        # a site that the table leaves empty holds no unit at all
+        # units, stacked vias on the lower lip
         for {set r 0} {$r < $side} {incr r} {
-            if {$net($r,$c) ne "empty"} {
-                unit $x0 $d [expr {$y_array + $r * $pitch_y}] [lsearch -exact $slots($c) $net($r,$c)]
-            }
+            unit $x0 $d [row_y $r] [expr {$c == 0 ? $inner_w - 0.08 : $line_hi - $line_lo - 0.12}]
+            set x [slot_x $c $d [lsearch -exact $slots($c) $net($r,$c)]]
+            via1 $x [expr {[row_y $r] - 0.26}]
+            via2 $x [expr {[row_y $r] - 0.26}]
         }
 
-        # straps from the bus up to the highest unit of each net
-        foreach name $slots($c) {
-            set top 0
-            for {set r 0} {$r < $side} {incr r} {
-                if {$net($r,$c) eq $name} { set top [expr {$y_array + $r * $pitch_y - 0.07}] }
+        # Every strap runs up to the top row, a grounded one from the lowest
+        # band. Grounded neighbours tie to alternate bands, as two via arrays
+        # side by side would be too close on met1.
+        foreach name $slots($c) slot [lsearch -all $slots($c) *] {
+            set x [slot_x $c $d $slot]
+            if {$name eq "vss"} {
+                set y_low [expr {[row_y 0] + $band_lo}]
+                for {set r [expr {$slot % 2}]} {$r < $side} {incr r 2} {
+                    vias via1 [expr {$x - 0.13}] [expr {[row_y $r] + $band_lo + 0.06}] \
+                              [expr {$x + 0.13}] [expr {[row_y $r] + $band_hi - 0.06}] 0
+                }
+            } else {
+                set y_low [expr {[bus_y $name] - 0.2}]
+                via1 $x [bus_y $name]
+                lappend bus_x($side_name,$name) $x
             }
-            set x [slot_x $c $d [lsearch -exact $slots($c) $name]]
-            set y [bus_y $name]
-            rect m2 [expr {$x - 0.14}] [expr {$y - 0.18}] [expr {$x + 0.14}] $top
-            via1 $x $y
-            lappend bus_x($side_name,$name) $x
+            rect m1 [expr {$x - $strap_w / 2}] $y_low [expr {$x + $strap_w / 2}] $y_strap_top
         }
     }
-
-    # top plates: a met4 line along each row, joined by the trunk, which
-    # leaves the ring at the bottom and runs 2 um wide to the lower edge
-    set trunk_x [column_x 0 $d]
-    lrect m4 $trunk_x $d -1.45 [expr {$y_ring_b - 0.4}] -0.5 [expr {$y_ring_t - $pitch_y + 1.9}]
-    lrect m4 $trunk_x $d -2.5 0 -0.5 [expr {$y_ring_b - 0.4}]
-    for {set r 0} {$r < $side} {incr r} {
-        set y [expr {$y_array + $r * $pitch_y}]
-        lrect m4 $trunk_x $d -1.45 [expr {$y + 0.1}] [expr {($side - 1) * $pitch_x + 1.9}] [expr {$y + 1.9}]
-    }
-    pin top_$side_name m4 [expr {$trunk_x - $d * 1.5}] 0.3
 }
 
 # ------------------------------------------------------------
-# Dummy ring
+# Ground bands under the row gaps
 # ------------------------------------------------------------
-# Dummy plates reach a met3 ring through short straps and their top plates
-# form a met4 ring, both on vss, joined by vias at the corners.
-set x_right [expr {$width - $x_ring}]
-for {set c -1} {$c <= $side} {incr c} {
-    set x0 [expr {$x_p + $c * $pitch_x}]
-    foreach x [list $x0 [expr {$width - $x0 - 2}]] {
-        unit $x 1 $y_ring_b ""
-        unit $x 1 $y_ring_t ""
-        rect m3 [expr {$x + 0.5}] [expr {$y_ring_b - 1.6}] [expr {$x + 1.5}] [expr {$y_ring_b - 0.45}]
-        rect m3 [expr {$x + 0.5}] [expr {$y_ring_t + 2.14}] [expr {$x + 1.5}] [expr {$y_ring_t + 3.5}]
-    }
-}
+# Between two rows no plate shields the straps from the row lines.
 for {set r 0} {$r < $side} {incr r} {
-    set y [expr {$y_array + $r * $pitch_y}]
-    unit $x_ring 1 $y ""
-    unit [expr {$width - $x_ring - 2}] 1 $y ""
-    rect m3 [expr {$x_ring - 1.5}] [expr {$y + 0.5}] [expr {$x_ring - 0.34}] [expr {$y + 1.5}]
-    rect m3 [expr {$width - $x_ring + 1.5}] [expr {$y + 0.5}] [expr {$width - $x_ring + 0.34}] [expr {$y + 1.5}]
+    set y1 [expr {[row_y $r] + $band_lo}]
+    set y2 [expr {[row_y $r] + $band_hi}]
+    rect m2 0.1 $y1 [expr {$width - 0.1}] $y2
+    set ym [expr {0.5 * ($y1 + $y2)}]
+    foreach x [list 0.16 [expr {$width - 0.44}]] {
+        vias via2 $x [expr {$ym - 0.44}] [expr {$x + 0.28}] [expr {$ym + 0.44}]
+    }
+    foreach x [list [expr {$x_centre - 1.2}] [expr {$x_centre + 0.32}]] {
+        vias via2 $x [expr {$y1 + 0.25}] [expr {$x + 0.88}] [expr {$y2 - 0.25}]
+    }
 }
+
+# ------------------------------------------------------------
+# Top plates
+# ------------------------------------------------------------
+# row lines into the trunk, the trunk down to the lower edge
+set x_line_out [expr {$inner + ($side - 1) * $pitch_x + 2 + $line_end}]
+set x_split    [expr {$inner + 2 + 0.5 * ($pitch_x - 2)}]
+set cut        [expr {0.5 * ($line_hi - $line_lo - $inner_w)}]
+foreach d {-1 1} {
+    for {set r 0} {$r < $side} {incr r} {
+        set y [row_y $r]
+        set lo [expr {$y + $line_lo - ($r == 0 ? $edge_extra : 0)}]
+        set hi [expr {$y + $line_hi + ($r == $side - 1 ? $edge_extra : 0)}]
+        lrect m4 $x_centre $d $trunk_in [expr {$lo + $cut}] $x_split [expr {$hi - $cut}]
+        lrect m4 $x_centre $d $x_split $lo $x_line_out $hi
+    }
+    lrect m4 $x_centre $d $trunk_in 0 $trunk_out [expr {$y_ring_t - 0.5}]
+}
+
+# ------------------------------------------------------------
+# Dummies and ring
+# ------------------------------------------------------------
+# capm contact clear of the row lines, lip via array under grounded met4
+proc dummy {x y cu1 cu2 {lip ""}} {
+    plate $x $y
+    rect mimcc [expr {$x + $cu1}] [expr {$y + 0.16}] [expr {$x + $cu2}] [expr {$y + 1.84}]
+    switch $lip {
+        low  { vias via3 [expr {$x + $cu1}] [expr {$y - 0.42}] [expr {$x + $cu2}] [expr {$y - 0.1}] 0.06 0.03 }
+        high { vias via3 [expr {$x + $cu1}] [expr {$y + 2.1}] [expr {$x + $cu2}] [expr {$y + 2.42}] 0.06 0.03 }
+    }
+}
+
+# outer columns
+set x_dummy_m4 [expr {$x_line_out + 0.3}]
+foreach d {-1 1} {
+    set x_mid [expr {$x_centre + $d * ($inner + $side * $pitch_x + 1)}]
+    set reach [expr {$inner + $side * $pitch_x + 2 - $x_dummy_m4 - 0.08}]
+    set contact [expr {$d < 0 ? [list 0.08 $reach] : [list [expr {2 - $reach}] 1.92]}]
+    for {set r -1} {$r <= $side} {incr r} {
+        set y [row_y $r]
+        dummy [expr {$x_mid - 1}] $y {*}$contact low
+        lrect m3 $x_mid $d 1.34 [expr {$y + 0.5}] [expr {$x_ring + 1}] [expr {$y + 1.5}]
+    }
+}
+
+# lower and upper rows
+foreach d {-1 1} {
+    for {set c 0} {$c < $side} {incr c} {
+        set x [expr {[column_x $c $d] + ($d < 0 ? -2 : 0)}]
+        dummy $x $y_ring_b 0.16 1.84 low
+        dummy $x $y_ring_t 0.16 1.84 high
+        rect m3 [expr {$x + 0.5}] [expr {$y_ring_b - 1.6}] [expr {$x + 1.5}] [expr {$y_ring_b - $plate_lo}]
+        rect m3 [expr {$x + 0.5}] [expr {$y_ring_t + 2 + $plate_hi}] [expr {$x + 1.5}] [expr {$y_ring_t + 3.5}]
+    }
+}
+
+# centre column on one met3 strip
+rect m3 [expr {$x_centre - 1.34}] [expr {$y_ring_b - 1.6}] [expr {$x_centre + 1.34}] [expr {$y_ring_t + 3.5}]
+for {set r -1} {$r <= $side} {incr r} {
+    dummy [expr {$x_centre - 1}] [row_y $r] 0.84 1.16
+}
+
+# met3 ring
 rect m3 0 [expr {$y_ring_b - 2.2}] $width [expr {$y_ring_b - 1.6}]
 rect m3 0 [expr {$y_ring_t + 3.5}] $width $y_top
 rect m3 0 [expr {[dict get $rail_y vss] - 0.3}] 0.6 $y_top
 rect m3 [expr {$width - 0.6}] [expr {[dict get $rail_y vss] - 0.3}] $width $y_top
 
-# the lower ring line is cut where the trunks leave
-foreach {x1 x2} [list [expr {$x_ring + 0.1}] [expr {$x_p - 1.75}] \
-                      [expr {$x_p - 0.2}] [expr {$width - $x_p + 0.2}] \
-                      [expr {$width - $x_p + 1.75}] [expr {$width - $x_ring - 0.1}]] {
-    rect m4 $x1 [expr {$y_ring_b + 0.1}] $x2 [expr {$y_ring_b + 1.9}]
+# Grounded met4 over the dummies and the centre line. Each piece stays under
+# 3 um wide, so that the wide-metal spacing does not apply beside a top plate.
+set y_low_m4 [expr {$y_ring_b - 0.5}]
+set y_up_m4  [expr {$y_ring_t + 2.6}]
+rect m4 0.9 [expr {$y_ring_t - 0.2}] [expr {$width - 0.9}] $y_up_m4
+foreach d {-1 1} {
+    lrect m4 $x_centre $d [expr {$x_centre - 0.9}] $y_low_m4 $x_dummy_m4 $y_up_m4
+    lrect m4 $x_centre $d [expr {$x_centre - 0.9}] $y_low_m4 $shield_in [expr {$y_ring_b + 2.2}]
 }
-rect m4 [expr {$x_ring + 0.1}] [expr {$y_ring_t + 0.1}] [expr {$width - $x_ring - 0.1}] [expr {$y_ring_t + 1.9}]
-foreach x [list [expr {$x_ring + 0.1}] [expr {$width - $x_ring - 1.9}]] {
-    rect m4 $x [expr {$y_ring_b + 0.1}] [expr {$x + 1.8}] $y_top
-    rect via3 [expr {$x + 0.74}] [expr {$y_ring_t + 3.64}] [expr {$x + 1.06}] [expr {$y_ring_t + 3.96}]
+rect m4 [expr {$x_centre - 0.2}] [expr {[dict get $rail_y vss] - 0.3}] [expr {$x_centre + 0.2}] $y_up_m4
+
+# centre line to the centre column
+for {set r -1} {$r < $side} {incr r} {
+    set y [row_y $r]
+    vias via3 [expr {$x_centre - 0.16}] [expr {$y + 2.6}] [expr {$x_centre + 0.16}] [expr {$y + 3.5}] 0.02
 }
-rect m4 [expr {$x_centre - 0.3}] [expr {$y_ring_b + 0.1}] [expr {$x_centre + 0.3}] [expr {$y_ring_t + 1.9}]
+
+# ------------------------------------------------------------
+# Trunk shields below the array
+# ------------------------------------------------------------
+# grounded met4 beside and met3 under each trunk
+rect m3 [expr {$x_centre - $shield_m3}] [expr {[dict get $rail_y vss] - 0.3}] \
+        [expr {$x_centre + $shield_m3}] [expr {$y_ring_b - 1.6}]
+foreach d {-1 1} {
+    lrect m4 $x_centre $d $shield_in [expr {[dict get $rail_y vss] - 0.3}] $shield_out $y_low_m4
+}
+for {set y 2.0} {$y < $y_ring_b - 3.0} {set y [expr {$y + 3.0}]} {
+    foreach x [list [expr {$x_centre - 0.5 * ($shield_in + $shield_out)}] $x_centre \
+                    [expr {$x_centre + 0.5 * ($shield_in + $shield_out)}]] {
+        vias via3 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {$y + 2.0}] 0.02
+    }
+}
 
 # ------------------------------------------------------------
 # Drivers
 # ------------------------------------------------------------
-# One slice a capacitor: the control inverter at a and the vref driver at b,
-# where c9's nfet is the vcm gate on the vcm_low rail. Sources and tap rings reach
-# met2 rails above and below the rows on met1, and each output rises on met3,
-# then on met2 in a free gap between the strap slots to its bus.
+# One slice a capacitor, c0 next to the trunks: the control inverter at a and
+# the vref driver at b, where c9's nfet is the vcm gate on the vcm_low rail.
+# Sources and tap rings reach met2 rails above and below the rows on met1,
+# and each output rises on met3 to its bus.
 proc rail {name} { dict get $::rail_y $name }
 
 foreach name {vss vcm_low vdd vref vcm} {
     rect m2 0 [expr {[rail $name] - 0.3}] $width [expr {[rail $name] + 0.3}]
 }
-via2 0.3 [rail vss]
-via2 [expr {$width - 0.3}] [rail vss]
-rect m3 [expr {$x_centre - 0.17}] [expr {[rail vcm_low] - 0.17}] [expr {$x_centre + 0.17}] [expr {[rail vcm] + 0.17}]
-via2 $x_centre [rail vcm_low]
-via2 $x_centre [rail vcm]
-rect nwell [expr {$x_p - 0.8}] [expr {$y_p - 5.1}] [expr {$width - $x_p + 0.8}] [expr {$y_p + 5.1}]
+
+# vss rail to the ring and the trunk shield
+vias via2 0.16 [expr {[rail vss] - 0.44}] 0.44 [expr {[rail vss] + 0.44}]
+vias via2 [expr {$width - 0.44}] [expr {[rail vss] - 0.44}] [expr {$width - 0.16}] [expr {[rail vss] + 0.44}]
+vias via2 [expr {$x_centre - 2.2}] [expr {[rail vss] - 0.24}] [expr {$x_centre + 2.2}] [expr {[rail vss] + 0.24}]
+
+# vcm_low tied to vcm at both ends
+foreach x [list $x_vcm_tie [expr {$width - $x_vcm_tie}]] {
+    rect m3 [expr {$x - 0.17}] [expr {[rail vcm_low] - 0.17}] [expr {$x + 0.17}] [expr {[rail vcm] + 0.17}]
+    via2 $x [rail vcm_low]
+    via2 $x [rail vcm]
+}
+
+rect nwell 5.0 [expr {$y_p - 5.1}] [expr {$width - 5.0}] [expr {$y_p + 5.1}]
 
 # source or tap line from a device towards its rail, on the left (-1) or right (+1)
 proc riser {x d hand y_from y_to} {
@@ -404,15 +540,12 @@ proc gate_line {x wn wp} {
 
 proc drain_line {x d} { riser $x $d 1 $::y_n $::y_p }
 
-set gaps {}
-foreach {d side_name} {1 p -1 n} {
-    set used {}
+foreach {d side_name} {-1 p 1 n} {
     for {set k 0} {$k < 10} {incr k} {
-        set a [expr {[column_x 0 $d] + $d * (1.0 + $k * $slice_dx)}]
+        set a [expr {$x_centre + $d * ($slice_x0 + $k * $slice_dx)}]
         set b [expr {$a + $d * $device_dx}]
         lassign [lindex $driver_w $k] wn wp
         set control c$side_name$k
-        set bottom b$side_name$k
 
         # control inverter
         nfet_at $a $d 0.42 inverter vss
@@ -420,7 +553,7 @@ foreach {d side_name} {1 p -1 n} {
         gate_line $a 0.42 0.84
         drain_line $a $d
         rect m1 [expr {$a - 0.145}] 0 [expr {$a + 0.145}] [expr {$y_n - 0.21 - $pad_gap(nfet)}]
-        pin $control m1 $a 0.2
+        port_pin $control m1 [expr {$a - 0.145}] 0 [expr {$a + 0.145}] 0.3
         rect m1 [expr {$a + $d * 0.32}] [expr {$y_link - 0.14}] [expr {$b + $d * 0.145}] [expr {$y_link + 0.14}]
 
         # vref driver, and for c9 the vcm gate, an lvt nfet
@@ -434,25 +567,13 @@ foreach {d side_name} {1 p -1 n} {
         gate_line $b $wn $wp
         drain_line $b $d
 
-        # output: met3 up from the pfet's drain, met2 up a gap to the bus
+        # output: met3 up from the pfet's drain to its bus
         set x_out [expr {$b + $d * 0.22}]
         via1 $x_out $y_p
         via2 $x_out $y_p
-        set best ""
-        for {set g 0} {$g < $side} {incr g} {
-            set x_gap [expr {[column_x $g $d] + $d * 2.74}]
-            if {[lsearch $used $g] < 0 && ($best eq "" || abs($x_gap - $x_out) < abs($best - $x_out))} {
-                set best $x_gap
-                set chosen $g
-            }
-        }
-        lappend used $chosen
-        rect m3 [expr {$x_out - 0.17}] [expr {$y_p - 0.17}] [expr {$x_out + 0.17}] [expr {$y_jog + 0.17}]
-        rect m3 [expr {min($x_out, $best) - 0.17}] [expr {$y_jog - 0.17}] [expr {max($x_out, $best) + 0.17}] [expr {$y_jog + 0.17}]
-        via2 $best $y_jog
-        rect m2 [expr {$best - 0.14}] [expr {$y_jog - 0.19}] [expr {$best + 0.14}] [bus_y $k]
-        via1 $best [bus_y $k]
-        lappend bus_x($side_name,$k) $best
+        rect m3 [expr {$x_out - 0.17}] [expr {$y_p - 0.17}] [expr {$x_out + 0.17}] [expr {[bus_y $k] + 0.17}]
+        via2 $x_out [bus_y $k]
+        lappend bus_x($side_name,$k) $x_out
     }
 }
 
@@ -465,17 +586,22 @@ foreach key [array names bus_x] {
     set y [bus_y $name]
     set x1 [expr {[lindex $xs 0] - 0.2}]
     set x2 [expr {[lindex $xs end] + 0.2}]
-    rect m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    pin b$side_name$name m1 [expr {0.5 * ($x1 + $x2)}] $y
+    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    net_label b$side_name$name m2 [expr {0.5 * ($x1 + $x2)}] $y
 }
 
 # ------------------------------------------------------------
-# Supply labels and output
+# Ports and output
 # ------------------------------------------------------------
-pin vss  m2 [expr {$x_centre + 3}] [rail vss]
-pin vcm  m2 [expr {$x_centre + 3}] [rail vcm]
-pin vdd  m2 [expr {$x_centre + 3}] [rail vdd]
-pin vref m2 [expr {$x_centre + 3}] [rail vref]
+# supplies at the left end of each rail, where the core feeds them
+foreach d {-1 1} name {top_p top_n} {
+    set x1 [expr {$x_centre + $d * $trunk_in}]
+    set x2 [expr {$x_centre + $d * $trunk_out}]
+    port_pin $name m4 [expr {min($x1, $x2)}] 0 [expr {max($x1, $x2)}] 0.5
+}
+foreach name {vss vcm vdd vref} {
+    port_pin $name m2 0 [expr {[rail $name] - 0.3}] 0.5 [expr {[rail $name] + 0.3}]
+}
 
 select top cell
 gds write $out

@@ -27,7 +27,7 @@ set out   [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/cdac.
 # ------------------------------------------------------------
 # The unit pitch keeps every capm 1.34 um from met3 of another plate. Column 0
 # is the one next to the centre line; the dummy column between the two sides
-# lies under the trunks.
+# lies between the trunks.
 set pitch_x    3.7
 set pitch_y    3.8
 set side       16
@@ -55,26 +55,41 @@ set y_ring_t   [expr {$y_array + $side * $pitch_y}]
 set y_top      [expr {$y_ring_t + 4.1}]
 
 # A row line only 0.6 um wide, over the middle of the capm, keeps most of
-# its fringe on its own plate and out of the row gaps, where it would reach the
-# ground bands. The lines pass the last capm by as much at both ends.
+# its fringe on its own plate. The lines pass the last capm by as much at
+# both ends.
 set line_lo    0.7
 set line_hi    1.3
 set trunk_in   1.04
 set trunk_out  1.34
 set line_end   [expr {$inner - $trunk_in}]
-set shield_in  [expr {$trunk_out + 0.6}]
-set shield_out [expr {$trunk_out + 1.1}]
-set shield_m3  2.6
 
-# The two outer rows miss the fringe of a row line beyond their gap, and
-# column 0 gains the fringe of the trunk beside it. Their lines make up for
-# both: 55 nm wider towards the dummy rows, and 0.4 um wide over column 0.
-set edge_extra 0.055
-set inner_w    0.4
+# Grounded met4 runs beside a trunk only along the driver band, and 1.2 um
+# off it, as every micron of it adds to the top-plate parasitic.
+set shield_in  [expr {$trunk_out + 1.2}]
+set shield_out [expr {$trunk_out + 1.5}]
 
-# ground bands under the row gaps, clear of the lip via pads
+# Row 0 has no row line beyond the gap under it, and column 0 gains the
+# fringe of the trunk beside it. Their lines make up for both: 165 nm wider
+# towards the lower dummies (row 15 65 nm towards the upper ones), and only
+# 0.3 um wide from the trunk to just short of column 1, with a pad over
+# column 0 just large enough for its contact.
+set edge_lo    0.165
+set edge_hi    0.065
+set inner_w    0.3
+set pad_w      0.4
+set pad_l      0.5
+
+# Each unit shields the straps under the row gap below it and the column gap
+# beyond it with met2 on its own bottom plate. The row lines fringe onto
+# these alike for every unit instead of onto ground. Column 0 keeps its
+# shield back from the trunk.
 set band_lo   -1.5
 set band_hi   -0.60
+set band_u1   -0.7
+set band_u2    2.7
+set band_in   -0.1
+set skirt_u1   2.45
+set skirt_u2   3.35
 
 # driver rows, links and rails
 set y_n        5.6
@@ -307,12 +322,13 @@ proc plate {x y} {
     rect mimcap $x $y [expr {$x + 2}] [expr {$y + 2}]
 }
 
-# capm contact under the row line, h tall
-proc unit {x0 d y h} {
+# capm contact under the row line, h tall and centred on the capm
+proc unit {x0 d y h {length 1.68}} {
     set x [expr {$d < 0 ? $x0 - 2 : $x0}]
     set mid [expr {$y + 0.5 * ($::line_lo + $::line_hi)}]
     plate $x $y
-    rect mimcc [expr {$x + 0.16}] [expr {$mid - $h / 2}] [expr {$x + 1.84}] [expr {$mid + $h / 2}]
+    rect mimcc [expr {$x + 1 - $length / 2}] [expr {$mid - $h / 2}] \
+               [expr {$x + 1 + $length / 2}] [expr {$mid + $h / 2}]
 }
 
 set y_strap_top [expr {[row_y [expr {$side - 1}]] - 0.06}]
@@ -321,23 +337,25 @@ foreach {d side_name} {-1 p 1 n} {
         set x0 [column_x $c $d]
         # units, stacked vias on the lower lip
         for {set r 0} {$r < $side} {incr r} {
-            unit $x0 $d [row_y $r] [expr {$c == 0 ? $inner_w - 0.08 : $line_hi - $line_lo - 0.12}]
+            if {$c == 0} {
+                unit $x0 $d [row_y $r] [expr {$pad_w - 0.08}] [expr {$pad_l - 0.12}]
+            } else {
+                unit $x0 $d [row_y $r] [expr {$line_hi - $line_lo - 0.12}]
+            }
             set x [slot_x $c $d [lsearch -exact $slots($c) $net($r,$c)]]
             via1 $x [expr {[row_y $r] - 0.26}]
             via2 $x [expr {[row_y $r] - 0.26}]
         }
 
-        # Every strap runs up to the top row, a grounded one from the lowest
-        # band. Grounded neighbours tie to alternate bands, as two via arrays
-        # side by side would be too close on met1.
+        # Every strap runs up to the top row, a grounded one from the ground
+        # bar under the lower dummies. Grounded neighbours tie to the bar at
+        # two heights, as two via arrays side by side would be too close on met1.
         foreach name $slots($c) slot [lsearch -all $slots($c) *] {
             set x [slot_x $c $d $slot]
             if {$name eq "vss"} {
-                set y_low [expr {[row_y 0] + $band_lo}]
-                for {set r [expr {$slot % 2}]} {$r < $side} {incr r 2} {
-                    vias via1 [expr {$x - 0.13}] [expr {[row_y $r] + $band_lo + 0.06}] \
-                              [expr {$x + 0.13}] [expr {[row_y $r] + $band_hi - 0.06}] 0
-                }
+                set y_low [expr {$y_ring_b - 2.1}]
+                set y_tie [expr {$y_ring_b + ($slot % 2 ? 0.1 : -1.2)}]
+                vias via1 [expr {$x - 0.13}] $y_tie [expr {$x + 0.13}] [expr {$y_tie + 0.78}] 0
             } else {
                 set y_low [expr {[bus_y $name] - 0.2}]
                 via1 $x [bus_y $name]
@@ -349,19 +367,29 @@ foreach {d side_name} {-1 p 1 n} {
 }
 
 # ------------------------------------------------------------
-# Ground bands under the row gaps
+# Unit shields and ground bars
 # ------------------------------------------------------------
-# Between two rows no plate shields the straps from the row lines.
-for {set r 0} {$r < $side} {incr r} {
-    set y1 [expr {[row_y $r] + $band_lo}]
-    set y2 [expr {[row_y $r] + $band_hi}]
-    rect m2 0.1 $y1 [expr {$width - 0.1}] $y2
-    set ym [expr {0.5 * ($y1 + $y2)}]
-    foreach x [list 0.16 [expr {$width - 0.44}]] {
-        vias via2 $x [expr {$ym - 0.44}] [expr {$x + 0.28}] [expr {$ym + 0.44}]
-    }
-    foreach x [list [expr {$x_centre - 1.2}] [expr {$x_centre + 0.32}]] {
-        vias via2 $x [expr {$y1 + 0.25}] [expr {$x + 0.88}] [expr {$y2 - 0.25}]
+# Between two rows and between two columns no plate shields the straps from
+# the row lines. A unit's shield joins its lip via pad; the part beyond the
+# column stays 0.14 um clear of the next column's shield under the row gap.
+foreach d {-1 1} {
+    for {set c 0} {$c < $side} {incr c} {
+        set x0 [column_x $c $d]
+        set u1 [expr {$c == 0 ? $band_in : $band_u1}]
+        for {set r 0} {$r < $side} {incr r} {
+            set y [row_y $r]
+            set x [slot_x $c $d [lsearch -exact $slots($c) $net($r,$c)]]
+            set y_next [expr {$y + $pitch_y + $band_lo - 0.14}]
+            lrect m2 $x0 $d $u1 [expr {$y + $band_lo}] $band_u2 [expr {$y + $band_hi}]
+            rect m2 [expr {$x - 0.14}] [expr {$y + $band_hi - 0.02}] [expr {$x + 0.14}] [expr {$y - 0.3}]
+            lrect m2 $x0 $d $skirt_u1 [expr {$y + $band_hi}] $band_u2 $y_next
+            lrect m2 $x0 $d $band_u2 [expr {$y + $band_hi + 0.14}] $skirt_u2 $y_next
+        }
+
+        # ground bar for the grounded straps, tied to the met3 ring
+        lrect m2 $x0 $d $band_u1 [expr {$y_ring_b - 2.15}] $band_u2 [expr {$y_ring_b + 1.8}]
+        lrect via2 $x0 $d [expr {$band_u1 + 0.1}] [expr {$y_ring_b - 2.08}] \
+                          [expr {$band_u2 - 0.1}] [expr {$y_ring_b - 1.72}]
     }
 }
 
@@ -370,15 +398,18 @@ for {set r 0} {$r < $side} {incr r} {
 # ------------------------------------------------------------
 # row lines into the trunk, the trunk down to the lower edge
 set x_line_out [expr {$inner + ($side - 1) * $pitch_x + 2 + $line_end}]
-set x_split    [expr {$inner + 2 + 0.5 * ($pitch_x - 2)}]
+set x_split    [expr {$inner + $pitch_x - 0.15}]
 set cut        [expr {0.5 * ($line_hi - $line_lo - $inner_w)}]
 foreach d {-1 1} {
     for {set r 0} {$r < $side} {incr r} {
         set y [row_y $r]
-        set lo [expr {$y + $line_lo - ($r == 0 ? $edge_extra : 0)}]
-        set hi [expr {$y + $line_hi + ($r == $side - 1 ? $edge_extra : 0)}]
+        set lo [expr {$y + $line_lo - ($r == 0 ? $edge_lo : 0)}]
+        set hi [expr {$y + $line_hi + ($r == $side - 1 ? $edge_hi : 0)}]
+        set mid [expr {$y + 0.5 * ($line_lo + $line_hi)}]
         lrect m4 $x_centre $d $trunk_in [expr {$lo + $cut}] $x_split [expr {$hi - $cut}]
         lrect m4 $x_centre $d $x_split $lo $x_line_out $hi
+        lrect m4 $x_centre $d [expr {$inner + 1 - $pad_l / 2}] [expr {$mid - $pad_w / 2}] \
+                              [expr {$inner + 1 + $pad_l / 2}] [expr {$mid + $pad_w / 2}]
     }
     lrect m4 $x_centre $d $trunk_in 0 $trunk_out [expr {$y_ring_t - 0.5}]
 }
@@ -420,10 +451,13 @@ foreach d {-1 1} {
     }
 }
 
-# centre column on one met3 strip
-rect m3 [expr {$x_centre - 1.34}] [expr {$y_ring_b - 1.6}] [expr {$x_centre + 1.34}] [expr {$y_ring_t + 3.5}]
+# The centre column sits on one met3 strip, only as wide as the capm needs,
+# so that the trunks lie over as little ground as the rules allow.
+rect m3 [expr {$x_centre - 1.14}] [expr {$y_ring_b - 1.6}] [expr {$x_centre + 1.14}] [expr {$y_ring_t + 3.5}]
 for {set r -1} {$r <= $side} {incr r} {
-    dummy [expr {$x_centre - 1}] [row_y $r] 0.84 1.16
+    set y [row_y $r]
+    rect mimcap [expr {$x_centre - 1}] $y [expr {$x_centre + 1}] [expr {$y + 2}]
+    rect mimcc [expr {$x_centre - 0.16}] [expr {$y + 0.16}] [expr {$x_centre + 0.16}] [expr {$y + 1.84}]
 }
 
 # met3 ring
@@ -452,15 +486,19 @@ for {set r -1} {$r < $side} {incr r} {
 # ------------------------------------------------------------
 # Trunk shields below the array
 # ------------------------------------------------------------
-# grounded met4 beside and met3 under each trunk
-rect m3 [expr {$x_centre - $shield_m3}] [expr {[dict get $rail_y vss] - 0.3}] \
-        [expr {$x_centre + $shield_m3}] [expr {$y_ring_b - 1.6}]
+# Grounded met4 beside each trunk along the driver band, on met3 strips
+# tied to the vss rail. Under the trunks lie only the quiet rails, so they
+# get no met3 shield.
+set y_vss    [expr {[dict get $rail_y vss] - 0.3}]
+set y_vdd    [expr {[dict get $rail_y vdd] - 0.3}]
+set x_shield [expr {0.5 * ($shield_in + $shield_out)}]
 foreach d {-1 1} {
-    lrect m4 $x_centre $d $shield_in [expr {[dict get $rail_y vss] - 0.3}] $shield_out $y_low_m4
+    lrect m4 $x_centre $d $shield_in $y_vss $shield_out $y_vdd
+    lrect m3 $x_centre $d $shield_in $y_vss $shield_out $y_vdd
 }
-for {set y 2.0} {$y < $y_ring_b - 3.0} {set y [expr {$y + 3.0}]} {
-    foreach x [list [expr {$x_centre - 0.5 * ($shield_in + $shield_out)}] $x_centre \
-                    [expr {$x_centre + 0.5 * ($shield_in + $shield_out)}]] {
+rect m3 [expr {$x_centre - 0.2}] $y_vss [expr {$x_centre + 0.2}] [expr {$y_ring_b - 1.6}]
+for {set y 2.0} {$y < $y_vdd - 2.0} {set y [expr {$y + 3.0}]} {
+    foreach x [list [expr {$x_centre - $x_shield}] $x_centre [expr {$x_centre + $x_shield}]] {
         vias via3 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {$y + 2.0}] 0.02
     }
 }
@@ -478,10 +516,12 @@ foreach name {vss vcm_low vdd vref vcm} {
     rect m2 0 [expr {[rail $name] - 0.3}] $width [expr {[rail $name] + 0.3}]
 }
 
-# vss rail to the ring and the trunk shield
+# vss rail to the ring and the trunk shields
 vias via2 0.16 [expr {[rail vss] - 0.44}] 0.44 [expr {[rail vss] + 0.44}]
 vias via2 [expr {$width - 0.44}] [expr {[rail vss] - 0.44}] [expr {$width - 0.16}] [expr {[rail vss] + 0.44}]
-vias via2 [expr {$x_centre - 2.2}] [expr {[rail vss] - 0.24}] [expr {$x_centre + 2.2}] [expr {[rail vss] + 0.24}]
+foreach x [list [expr {$x_centre - $x_shield}] $x_centre [expr {$x_centre + $x_shield}]] {
+    vias via2 [expr {$x - 0.4}] [expr {[rail vss] - 0.24}] [expr {$x + 0.4}] [expr {[rail vss] + 0.24}]
+}
 
 # vcm_low tied to vcm at both ends
 foreach x [list $x_vcm_tie [expr {$width - $x_vcm_tie}]] {

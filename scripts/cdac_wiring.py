@@ -5,7 +5,9 @@
 """Usage: python3 scripts/cdac_wiring.py [build/extracted/cdac.spice]
 
 The wiring of a capacitor is every extracted capacitor between its top plate
-and its bottom-plate net that is not a MIM unit.
+and its bottom-plate net that is not a MIM unit. A top plate's capacitance to
+everything but its own bottom plates is its share of the parasitic Cp, where
+the coupling to the other top plate counts twice in the differential Cp.
 """
 import re
 import sys
@@ -58,11 +60,17 @@ def main(path="build/extracted/cdac.spice"):
         print(f"{side:<6}spread of the per-unit wiring {max(per_unit) - min(per_unit):.4f} fF")
 
     print()
-    for side in "pn":
-        top = f"top_{side}"
+    for side, other_side in ("pn", "np"):
+        top, facing = f"top_{side}", f"top_{other_side}"
+        own = {f"b{side}{k}" for k in range(10)}
         ground = wiring[frozenset((top, "vss"))] * 1e15
-        other = sum(value for pair, value in wiring.items() if top in pair) * 1e15
-        print(f"{top} to vss {ground:.2f} fF, to every net {other:.2f} fF")
+        across = wiring[frozenset((top, facing))] * 1e15
+        every = sum(value for pair, value in wiring.items() if top in pair) * 1e15
+        parasitic = sum(value for pair, value in wiring.items() if top in pair and not pair & own) * 1e15
+        rest = parasitic - ground - across
+        print(f"{top} to vss {ground:.2f} fF, to every net {every:.2f} fF")
+        print(f"{top} to all but its own bottom plates {parasitic:.2f} fF: vss {ground:.2f} fF, "
+              f"{facing} {across * 1e3:.0f} aF, the rest {rest * 1e3:.0f} aF")
 
 
 if __name__ == "__main__":

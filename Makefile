@@ -24,7 +24,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 # ------------------------------------------------------------
 # Top-level targets
 # ------------------------------------------------------------
-build: venv cosim gates cdac-gds comparator-gds sample_switch-gds vcm_gen-gds
+build: venv cosim gates cdac-gds comparator-gds sample_switch-gds vcm_gen-gds bisalt_core-gds
 
 test: venv cdac-check rtl-test
 	python3 -m pytest -q tests

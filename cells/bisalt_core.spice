@@ -15,8 +15,6 @@ Xsw_drive   sample_b vss vss vdd vdd sw        sky130_fd_sc_hd__inv_4
 Xsw_drive_b sw       vss vss vdd vdd sw_b      sky130_fd_sc_hd__inv_4
 Xswitch_p   vinp top_p sw sw_b vdd vss sample_switch
 Xswitch_n   vinn top_n sw sw_b vdd vss sample_switch
-CWSW        sw   vss  8f  $ estimated route to both switches
-CWSWB       sw_b vss  8f  $ estimated route to both switches
 
 * DAC control buffers
 Xctl_p0     cp0      vss vss vdd vdd dcp0      sky130_fd_sc_hd__buf_1
@@ -48,7 +46,6 @@ Xclk_drive  clkc     vss vss vdd vdd clkc_a    sky130_fd_sc_hd__buf_2
 Xcomparator top_p top_n clkc_a cmp_p cmp_n vdd vss comparator
 Xout_p      cmp_p    vss vss vdd vdd outp      sky130_fd_sc_hd__buf_1
 Xout_n      cmp_n    vss vss vdd vdd outn      sky130_fd_sc_hd__buf_1
-CWCK        clkc_a vss  5f  $ estimated clock route to the comparator
 
 * common-mode reference
 Xen_drive   vcm_en   vss vss vdd vdd vcm_en_a  sky130_fd_sc_hd__buf_1

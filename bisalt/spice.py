@@ -8,7 +8,7 @@ import subprocess
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), os.pardir))
 # scripts/half_tolerance.py points this at copies of the decks with halved tolerances
 BENCHES = os.environ.get("BISALT_BENCHES", os.path.join(ROOT, "benches"))
-CELLS = ("cdac", "sample_switch", "comparator", "vcm_gen")
+CELLS = ("cdac", "sample_switch", "comparator", "vcm_gen", "bisalt_core")
 KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 

@@ -29,27 +29,41 @@ build: venv cosim gates cdac-gds comparator-gds sample_switch-gds vcm_gen-gds bi
 test: venv cdac-check rtl-test
 	python3 -m pytest -q tests
 
-# The whole-circuit configuration runs on 7 cores. The drawn leaves' checks
-# take about 15 CPU minutes together, so they run one after another on the
-# eighth core beside it. Each configuration's output is printed whole when it
-# ends, and any failure fails the target.
+# The whole-circuit configuration runs on 7 cores. The block configurations
+# run one after another in two chains beside it, each on one core, the core's
+# first because its DRC, LVS and extraction take longest. Each configuration's
+# output is printed whole when it ends, and any failure fails the target.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_BIG     := signoff/bisalt.toml
 SIGNOFF_CORES   := 7
+SIGNOFF_CHAIN_A := signoff/bisalt_core.toml signoff/vcm_gen.toml signoff/sample_switch.toml
+SIGNOFF_CHAIN_B := signoff/cdac.toml signoff/comparator.toml
+SIGNOFF_LEFT    := $(filter-out $(SIGNOFF_BIG) $(SIGNOFF_CHAIN_A) $(SIGNOFF_CHAIN_B),$(SIGNOFF_CONFIGS))
+
+# a chain's configurations in order; the last line is the chain's status
+define signoff_chain
+status=0; \
+for config in $(1); do \
+	name=$$(basename $$config .toml); \
+	signoff run -j 1 $$config > $(BUILD)/signoff_$$name.log 2>&1 || status=1; \
+done; \
+exit $$status
+endef
 
 signoff: build
+	@test -z "$(SIGNOFF_LEFT)" || { echo "no signoff chain runs $(SIGNOFF_LEFT)"; exit 1; }
 	@mkdir -p $(BUILD)
 	@signoff run -j $(SIGNOFF_CORES) $(SIGNOFF_BIG) > $(BUILD)/signoff_bisalt.log 2>&1 & big=$$!; \
+	( $(call signoff_chain,$(SIGNOFF_CHAIN_A)) ) & chain_a=$$!; \
+	( $(call signoff_chain,$(SIGNOFF_CHAIN_B)) ) & chain_b=$$!; \
 	status=0; \
-	for config in $(filter-out $(SIGNOFF_BIG),$(SIGNOFF_CONFIGS)); do \
-		name=$$(basename $$config .toml); \
-		signoff run -j 1 $$config > $(BUILD)/signoff_$$name.log 2>&1 || status=1; \
-		echo "=== signoff run $$config"; \
-		cat $(BUILD)/signoff_$$name.log; \
-	done; \
+	wait $$chain_a || status=1; \
+	wait $$chain_b || status=1; \
 	wait $$big || status=1; \
-	echo "=== signoff run $(SIGNOFF_BIG)"; \
-	cat $(BUILD)/signoff_bisalt.log; \
+	for config in $(SIGNOFF_CHAIN_A) $(SIGNOFF_CHAIN_B) $(SIGNOFF_BIG); do \
+		echo "=== signoff run $$config"; \
+		cat $(BUILD)/signoff_$$(basename $$config .toml).log; \
+	done; \
 	exit $$status
 
 # The environment is made by whichever python3 comes first on the PATH

@@ -53,16 +53,16 @@ Xvcm       vref vcm_en_a vcm vdd 0 vcm_gen
 * the DAC's generator writes them, and one unit capacitor to a top plate held
 * at 0.6 V. The rest of the array puts about 2.4 pF in series with the unit, so
 * a held top plate overstates the charge by 0.4 %. CWp9 and CWn9 stand for the
-* bottom-plate wiring, 16 fF in the extracted DAC, which takes more charge from
-* vcm at each move than the unit itself, and CWvcm for the 46 fF of vcm's own
-* wiring there.
+* bottom-plate wiring, 26 fF in the extracted core, which takes more charge from
+* vcm at each move than the unit itself, and CWvcm for the 69 fF of vcm's own
+* wiring in the DAC and the core's route to it.
 Xctl_p9    cp9 0 0 vdd vdd dcp9 sky130_fd_sc_hd__buf_1
 XMIp9N     cp9_b  dcp9   0     0    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMIp9P     cp9_b  dcp9   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XMDp9P     bp9    cp9_b  vref  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XMVp9N     bp9    cp9_b  vcm   0    sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XCp9       top    bp9    sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-CWp9       bp9    0      16f
+CWp9       bp9    0      26f
 
 Xctl_n9    cn9 0 0 vdd vdd dcn9 sky130_fd_sc_hd__buf_1
 XMIn9N     cn9_b  dcn9   0     0    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -70,10 +70,10 @@ XMIn9P     cn9_b  dcn9   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 as=0.
 XMDn9P     bn9    cn9_b  vref  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XMVn9N     bn9    cn9_b  vcm   0    sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XCn9       top    bn9    sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-CWn9       bn9    0      16f
+CWn9       bn9    0      26f
 
 Vtop       top      0  0.6
-CWvcm      vcm      0  46f
+CWvcm      vcm      0  69f
 
 * ------------------------------------------------------------
 * Run and figures

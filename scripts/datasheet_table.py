@@ -6,7 +6,8 @@
 
 Writes doc/datasheet_table.rst, and the results table of README.md between its
 two markers, from spec/table.md of whole signoff runs of the configurations
-(default build/signoff/bisalt, cdac, comparator and sample_switch).
+(default build/signoff/bisalt, cdac, comparator, sample_switch, vcm_gen and
+bisalt_core).
 RUN_LABEL names that run in the datasheet table's last column.
 """
 import os
@@ -14,28 +15,28 @@ import sys
 import tomllib
 
 # where each row's figure comes from
-DRAWN = "extracted DAC, switch and comparator, schematic vcm_gen"
-MODEL = "model, from the extracted DAC, switch and comparator"
+DRAWN = "extracted core"
+MODEL = "model, from the extracted core and comparator"
 SOURCES = {
     "model_sndr": MODEL,
     "model_sndr_ff": MODEL,
     "model_sfdr": MODEL,
     "model_mc": MODEL,
-    "agreement": "model and the extracted DAC, switch and comparator",
+    "agreement": "model and the extracted core",
     "logic_bench": "RTL and model",
     "logic_reset": "RTL and gate netlist",
     "flow_violations": "routed logic layout",
     "flow_setup": "routed logic layout",
     "flow_hold": "routed logic layout",
     "logic_area": "routed logic layout",
-    "frontend_cp": "extracted DAC, switch and comparator",
+    "vcm_wake": "extracted vcm_gen",
     "dac_weights": "extracted DAC, schematic switch and comparator",
 }
 COMPARATOR = {"decision", "decision_088", "noise", "noise_corners", "offset_shift", "offset_shift_3sigma",
               "offset_sigma", "comparator_offset"}
 SWITCH = {"switch_tau", "switch_tau_var", "track_sndr", "track_sfdr", "hold_droop", "hold_margin",
           "switch_droop"}
-CONFIGS = ("bisalt", "cdac", "comparator", "sample_switch")
+CONFIGS = ("bisalt", "cdac", "comparator", "sample_switch", "vcm_gen", "bisalt_core")
 
 
 README_START = "<!-- results table, written by scripts/datasheet_table.py -->"
@@ -55,7 +56,7 @@ def source(name):
 def abouts():
     """Row name for each row's description, from the configurations and their limits."""
     names = {}
-    paths = ["signoff/bisalt.toml"] + [f"signoff/{name}.limits.toml" for name in CONFIGS]
+    paths = [f"signoff/{name}{kind}.toml" for name in CONFIGS for kind in ("", ".limits")]
     for path in paths:
         with open(path, "rb") as handle:
             for row in tomllib.load(handle).get("spec", []):

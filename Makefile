@@ -96,7 +96,7 @@ $(BUILD)/cdac.gds: cells/gen_cdac.py
 # the core's script places the drawn leaves
 $(BUILD)/bisalt_core.gds: $(addprefix $(BUILD)/,cdac.gds comparator.gds sample_switch.gds vcm_gen.gds)
 
-$(BUILD)/%.gds: cells/%_layout.tcl
+$(BUILD)/%.gds: cells/%_layout.tcl cells/layout_procs.tcl
 	mkdir -p $(BUILD)
 	rm -f $@
 	LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/$*_layout.log 2>&1

@@ -62,24 +62,13 @@ set top_clear    1.0
 # ------------------------------------------------------------
 # Painting helpers
 # ------------------------------------------------------------
-snap internal
-
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] layout_procs.tcl]
 
 proc unpaint {layer x1 y1 x2 y2} {
     box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
         [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     erase $layer
 }
-
-proc hwire {layer x1 x2 y w} { rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
-proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
 
 proc mcon {x y} {
     rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
@@ -110,12 +99,6 @@ proc stack {from to x1 y1 x2 y2} {
     for {set m $from} {$m < $to} {incr m} {
         rect via$m [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
     }
-}
-
-proc port_pin {name layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
 }
 
 # ------------------------------------------------------------
@@ -388,7 +371,7 @@ proc pin_via {name pin} {
 # a pin brought to a port on the lower edge
 proc to_edge {name pin port} {
     lassign [pin_via $name $pin] x y
-    vwire m2 $x 0 $y 0.28
+    vline m2 $x 0 $y 0.28
     port_pin $port m2 [expr {$x - 0.14}] 0 [expr {$x + 0.14}] 0.3
 }
 
@@ -402,11 +385,11 @@ foreach {from to} {sw_drive_a sw_drive sw_drive sw_drive_b} {
     lassign [pin_of $to A] x2
     mcon $x1 $y
     mcon $x2 $y
-    hwire m1 [expr {$x1 - 0.145}] [expr {$x2 + 0.145}] $y 0.23
+    hline m1 [expr {$x1 - 0.145}] [expr {$x2 + 0.145}] $y 0.23
 }
 foreach {name y_line} [list sw_drive $y_sw sw_drive_b $y_sw_b] {
     lassign [pin_via $name Y] x y
-    vwire m2 $x $y $y_line 0.28
+    vline m2 $x $y $y_line 0.28
     via2 $x $y_line
 }
 
@@ -414,11 +397,11 @@ foreach {name y_line} [list sw_drive $y_sw sw_drive_b $y_sw_b] {
 foreach {pin name cell_pin} {clkc clk_drive X outp out_p A outn out_n A} {
     lassign [cmp_pin $pin] x_pin y_pin
     lassign [pin_via $name $cell_pin] x y
-    vwire m2 $x_pin $y_link [expr {$y_pin + 0.3}] 0.28
+    vline m2 $x_pin $y_link [expr {$y_pin + 0.3}] 0.28
     via1 $x_pin $y_link
-    hwire m1 [expr {min($x, $x_pin) - 0.145}] [expr {max($x, $x_pin) + 0.145}] $y_link 0.29
+    hline m1 [expr {min($x, $x_pin) - 0.145}] [expr {max($x, $x_pin) + 0.145}] $y_link 0.29
     via1 $x $y_link
-    vwire m2 $x $y $y_link 0.28
+    vline m2 $x $y $y_link 0.28
 }
 to_edge clk_drive A clkc
 to_edge out_p X outp
@@ -443,24 +426,24 @@ foreach side {p n} d {1 -1} {
     set x_end($side,sw) $x_a
     set x_end($side,sw_b) $x_b
     via2 $x_a $y_sw
-    vwire m2 $x_a $y_sw $y_pin_sw 0.28
-    hwire m2 $x_a [expr {$x_edge + $d * 0.2}] $y_pin_sw 0.3
-    vwire m3 $x_b $y_sw_b $y_pin_sw_b 0.34
+    vline m2 $x_a $y_sw $y_pin_sw 0.28
+    hline m2 $x_a [expr {$x_edge + $d * 0.2}] $y_pin_sw 0.3
+    vline m3 $x_b $y_sw_b $y_pin_sw_b 0.34
     via2 $x_b $y_pin_sw_b
-    hwire m2 $x_b [expr {$x_edge + $d * 0.2}] $y_pin_sw_b 0.3
+    hline m2 $x_b [expr {$x_edge + $d * 0.2}] $y_pin_sw_b 0.3
 
     # input from its column line on met3
     set column [expr {$d > 0 ? "left" : "right"}]
     set net [expr {$d > 0 ? "vinp" : "vinn"}]
     lassign [switch_pin $side vin] x y
     set x_via [expr {$x_edge - $d * $x_vin_via}]
-    hwire m3 [line_x $column $net] [expr {$x_via + $d * 0.17}] $y 0.4
+    hline m3 [line_x $column $net] [expr {$x_via + $d * 0.17}] $y 0.4
     via2 $x_via $y
-    hwire m2 $x_via [expr {$x_edge + $d * 0.2}] $y 0.3
+    hline m2 $x_via [expr {$x_edge + $d * 0.2}] $y 0.3
     set y_end($net) $y
 }
-hwire m3 [expr {$x_end(p,sw) - 0.17}] [expr {$x_end(n,sw) + 0.17}] $y_sw 0.34
-hwire m3 [expr {$x_end(p,sw_b) - 0.17}] [expr {$x_end(n,sw_b) + 0.17}] $y_sw_b 0.34
+hline m3 [expr {$x_end(p,sw) - 0.17}] [expr {$x_end(n,sw) + 0.17}] $y_sw 0.34
+hline m3 [expr {$x_end(p,sw_b) - 0.17}] [expr {$x_end(n,sw_b) + 0.17}] $y_sw_b 0.34
 
 # ------------------------------------------------------------
 # DAC controls
@@ -470,10 +453,10 @@ hwire m3 [expr {$x_end(p,sw_b) - 0.17}] [expr {$x_end(n,sw_b) + 0.17}] $y_sw_b 0
 # rise meets another control's crossing.
 proc control {name x_pin y_level} {
     lassign [pin_via $name X] x y
-    vwire m2 $x $y $y_level 0.28
+    vline m2 $x $y $y_level 0.28
     via1 $x $y_level
-    hwire m1 [expr {min($x, $x_pin) - 0.145}] [expr {max($x, $x_pin) + 0.145}] $y_level $::jog_w
-    vwire m1 $x_pin [expr {$y_level - $::jog_w / 2.0}] [expr {$::y_dac + 0.15}] 0.29
+    hline m1 [expr {min($x, $x_pin) - 0.145}] [expr {max($x, $x_pin) + 0.145}] $y_level $::jog_w
+    vline m1 $x_pin [expr {$y_level - $::jog_w / 2.0}] [expr {$::y_dac + 0.15}] 0.29
 }
 
 foreach side {p n} {
@@ -550,10 +533,10 @@ foreach r $routes { rect m4 {*}[lrange $r 0 3] }
 # tracks, which ties the walls and the plane to ground.
 set y_bus [expr {$y_run + $half + $wall_gap + $wall_w / 2.0}]
 lassign [line_edges left vss] x1 x2
-hwire m4 $x1 $x_gap $y_bus $wall_w
+hline m4 $x1 $x_gap $y_bus $wall_w
 stack 3 4 $x1 [expr {$y_bus - $wall_w / 2.0}] $x2 [expr {$y_bus + $wall_w / 2.0}]
 lassign [line_edges right vss] x1 x2
-hwire m4 [expr {2 * $x_c - $x_gap}] $x2 $y_bus $wall_w
+hline m4 [expr {2 * $x_c - $x_gap}] $x2 $y_bus $wall_w
 stack 3 4 $x1 [expr {$y_bus - $wall_w / 2.0}] $x2 [expr {$y_bus + $wall_w / 2.0}]
 
 # plane: above the comparator and switches, and down the gaps to just
@@ -581,8 +564,8 @@ foreach d {1 -1} {
 # pin's wire inside the comparator
 foreach name {inp inn} {
     lassign [cmp_pin $name] x
-    vwire m3 $x [expr {$y_cmp_top - 0.3}] $y_cmp_top 0.3
-    vwire m3 $x $y_cmp_top [expr {$y_cmp_top + 0.65}] 0.4
+    vline m3 $x [expr {$y_cmp_top - 0.3}] $y_cmp_top 0.3
+    vline m3 $x $y_cmp_top [expr {$y_cmp_top + 0.65}] 0.4
     via3 $x [expr {$y_cmp_top + 0.4}]
 }
 
@@ -593,7 +576,7 @@ foreach side {p n} d {1 -1} {
     via3 $x $y
     via2 $x $y
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    hwire m2 $x [expr {$x_pin - $d * 0.2}] $y 0.3
+    hline m2 $x [expr {$x_pin - $d * 0.2}] $y 0.3
 }
 
 # ------------------------------------------------------------
@@ -611,7 +594,7 @@ foreach side {left right} {
 # a met1 rail from a strap to x at y, with its via arrays on the strap
 proc to_strap {side net x y w} {
     lassign $::strap($side,$net) x1 x2
-    hwire m1 [expr {$side eq "left" ? $x1 : $x2}] $x $y $w
+    hline m1 [expr {$side eq "left" ? $x1 : $x2}] $x $y $w
     stack 1 3 $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
 }
 
@@ -641,9 +624,9 @@ lassign [cmp_pin vdd] x y_vdd
 foreach d {1 -1} column {left right} {
     set x_edge [expr {$x_c - $d * $cmp_w / 2.0}]
     set x [expr {$x_c - $d * ($x_c - $x_gap)}]
-    hwire m1 [expr {$x_edge + $d * 1.0}] $x $y_vdd 0.48
+    hline m1 [expr {$x_edge + $d * 1.0}] $x $y_vdd 0.48
     via1 $x $y_vdd
-    vwire m2 $x [expr {$y_ss - $below_switch}] $y_vdd 0.28
+    vline m2 $x [expr {$y_ss - $below_switch}] $y_vdd 0.28
     via1 $x [expr {$y_ss - $below_switch}]
     to_strap $column vdd $x [expr {$y_ss - $below_switch}] 0.48
 }
@@ -653,11 +636,11 @@ proc feed {net x_to y w layer} {
     lassign [line_edges left $net] x1 x2
     if {$layer eq "metal3"} {
         set x_via [expr {$x_to - 0.4}]
-        hwire m2 $x1 $x_via $y $w
+        hline m2 $x1 $x_via $y $w
         via2 $x_via $y
-        hwire m3 [expr {$x_via - 0.17}] [expr {$x_to + 0.3}] $y 0.34
+        hline m3 [expr {$x_via - 0.17}] [expr {$x_to + 0.3}] $y 0.34
     } else {
-        hwire m2 $x1 [expr {$x_to + 0.3}] $y $w
+        hline m2 $x1 [expr {$x_to + 0.3}] $y $w
     }
     stack 2 3 $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
 }

@@ -106,30 +106,11 @@ set rail_y     {vss 1.3 vcm_low 2.3 vdd 21.6 vref 22.6 vcm 23.6}
 # ------------------------------------------------------------
 # Painting helpers
 # ------------------------------------------------------------
-snap internal
-
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] layout_procs.tcl]
 
 # x measured from x0 in direction d (-1 on the p side, +1 on the n side)
 proc lrect {layer x0 d u1 y1 u2 y2} {
     rect $layer [expr {$x0 + $d * $u1}] $y1 [expr {$x0 + $d * $u2}] $y2
-}
-
-proc net_label {text layer x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $text c $layer
-}
-
-proc port_pin {text layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $text c $layer
-    port make
 }
 
 proc via1 {x y} {

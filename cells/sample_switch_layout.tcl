@@ -60,19 +60,7 @@ set mim_l        2.0
 # ------------------------------------------------------------
 # Painting helpers
 # ------------------------------------------------------------
-snap internal
-
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# a wire of width w along x (hline) or y (vline)
-proc hline {layer x1 x2 y w} { rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
-proc vline {layer x y1 y2 w} { rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
+source [file join [file dirname [info script]] layout_procs.tcl]
 
 proc mcon {x y} {
     rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
@@ -110,17 +98,6 @@ proc ties {x1 y1 x2 y2} {
 
 # an unused gate pad is lengthened to the least m1 area
 proc pad_fill {x y} { rect m1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] [expr {$y + 0.4}] }
-
-proc port_pin {name layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
-}
-
-proc net_label {name layer x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-}
 
 # ------------------------------------------------------------
 # Devices from the kit's generators

@@ -15,7 +15,7 @@ set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/bisalt_
 # Dimensions (um)
 # ------------------------------------------------------------
 # side columns from the outer edge inwards, as net and width
-set left_column  {vss 1.6 vdd 1.6 vcm_en_a 0.4 vref 0.6 vcm 0.6 vinp 0.6}
+set left_column  {vss 1.6 vdd 1.6 vcm_en_a 0.4 vcm 0.6 vref 0.6 vinp 0.6}
 set right_column {vss 1.6 vdd 1.6 vinn 0.6}
 set column_gap   0.5
 set column_clear 1.4

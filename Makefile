@@ -30,15 +30,15 @@ test: venv cdac-check rtl-test
 	python3 -m pytest -q tests
 
 # The whole-circuit configuration takes every core. The block configurations
-# run one after another in two chains beside it for their first ten minutes,
-# the core's first because its DRC, LVS and extraction take longest. Each
+# run one after another in two chains beside it for about its first quarter
+# hour, the DAC's alone because its rows and faults take longest. Each
 # configuration's output is printed when all have ended, and any failure fails
 # the target.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_BIG     := signoff/bisalt.toml
 SIGNOFF_CORES   := 8
-SIGNOFF_CHAIN_A := signoff/bisalt_core.toml signoff/vcm_gen.toml signoff/sample_switch.toml
-SIGNOFF_CHAIN_B := signoff/cdac.toml signoff/comparator.toml
+SIGNOFF_CHAIN_A := signoff/bisalt_core.toml signoff/vcm_gen.toml signoff/sample_switch.toml signoff/comparator.toml
+SIGNOFF_CHAIN_B := signoff/cdac.toml
 SIGNOFF_LEFT    := $(filter-out $(SIGNOFF_BIG) $(SIGNOFF_CHAIN_A) $(SIGNOFF_CHAIN_B),$(SIGNOFF_CONFIGS))
 
 # a chain's configurations in order; the last line is the chain's status

@@ -52,15 +52,28 @@ The blocks are listed in the table below.
    * - sample_switch
      - LVT transmission gate with switched wells (NMOS 20/0.15 um with about 550 Ohm of res_high_po in its leg, PMOS 14/0.35 um), opened NMOS first, a 1 x 2 um MIM from sw_b that lifts a plate held at 0 V above ground; drawn
    * - cdac
-     - 2 x 256 units of cap_mim_m3_1 2 x 2 um, c0 to c9 of 120, 64, 32, 16, 8, 8, 4, 2, 1 and 1 units, inverter drivers on vref, an LVT NMOS Vcm gate on c9; drawn, each side its own common-centroid array inside grounded dummies
+     - 2 x 256 units of cap_mim_m3_1 2 x 2 um, c0 to c9 of 120, 64, 32, 16, 8, 8, 4, 2, 1 and 1 units, inverter drivers on vref, an LVT NMOS Vcm gate on c9; drawn, each side its own common-centroid array inside grounded dummies, both top plates leaving at the centre of the lower edge
    * - comparator
      - StrongARM latch with a pfet_01v8_lvt input pair (4/0.35 um a side in four fingers) on its own n-well and a NAND SR output latch; drawn, the pair as a two-row cross-quad with dummies and the two sides mirrored about clkb
    * - vcm_gen
-     - 2 x 300 kOhm res_high_po divider from vref with a series PMOS, off in power-down, and 2 pF of MIM decoupling
+     - 2 x 299 kOhm res_high_po divider from vref with a series PMOS, off in power-down, and 2 pF of MIM decoupling; drawn, each arm 14 segments interleaved with the other's between two dummies
+   * - bisalt_core
+     - both switches, cdac, comparator, vcm_gen and the kit cells between them and the logic, assembled from the drawn blocks with shielded top-plate routes
    * - sar_ctrl
      - synthesised control logic on sky130_fd_sc_hd: BSS sequence, clock-gated decision registers, asynchronous clear with synchronised release, 64-cycle wake-up
 
-The drawn DAC is shown below. It is 128.3 x 102.5 um.
+The analog core is shown below. It is 151.8 x 177.9 um (27007 um2). The kit
+cells stand in a row along the lower edge, which faces the logic, and every
+digital pin of the core is on that edge. The comparator sits below the DAC's
+centre, between the two sampling switches, and vcm_gen above the DAC. The
+analog pins (vinp, vinn, vref, vcm) are on the upper edge. Fill is blocked on
+met5 over the DAC, the top-plate routes, the comparator and the switches, and
+is not yet blocked on met4 (section 8).
+
+.. image:: bisalt_core_layout.png
+
+The drawn DAC is shown below. It is 132.0 x 102.5 um. Every unit sees the same
+wiring within 4 aF, and each top plate has 23.5 fF to ground.
 
 .. image:: cdac_layout.png
 
@@ -75,6 +88,11 @@ res_high_po leg sit in their own p-well (bn) over a deep n-well whose ring is on
 vdd, and the PMOS sits in its own n-well (bp).
 
 .. image:: sample_switch_layout.png
+
+The drawn Vcm generator is shown below. It is 78.4 x 26.4 um. Its arms extract
+at 299 kOhm at tt, 325 kOhm at ss_cold and 272 kOhm at ff_hot.
+
+.. image:: vcm_gen_layout.png
 
 The capacitance-only extraction holds the switched wells as capacitors only.
 The p-well gives 10.4 fF from bn to vdd, of which 9.5 fF is its 79 um2 over the
@@ -113,7 +131,7 @@ and vdd.
      - differential input, 0 to 1.2 V on each pin, common mode Vref/2; the gain is 1.8 to 3.0 % above one, so codes 0 and 1023 are reached at about -1.165 and +1.165 V differential
    * - vcm
      - analog out
-     - Vref/2 from about 150 kOhm with 2 pF, for the input driver's common mode, no DC load; it steps up by about 9 mV when c9 moves in each conversion and settles back with a 0.3 us time constant
+     - Vref/2 from about 150 kOhm with 2 pF, for the input driver's common mode, no DC load; it steps up by about 10 mV when c9 moves in each conversion and settles back with a 0.3 us time constant
    * - clk
      - in
      - 16 MHz conversion clock
@@ -189,7 +207,7 @@ next conversion. After pd falls or rst_n rises, two clock edges release vcm_en,
 and the first sample starts 64 cycles later, so the first code is registered
 about 66 cycles plus one conversion after release. The transistors settle to
 within 2 LSB by that first code at every corner (5.061 us at most, released
-between clock edges), and Vcm is within 3.9 mV of its settled value at the end
+between clock edges), and Vcm is within 4.9 mV of its settled value at the end
 of the first sample, 4.34 us after release.
 
 The control logic is timed after routing at 16 MHz, at ss_100C_1v40 with the
@@ -226,13 +244,13 @@ slack at the fast one.
 
 Each row of the specification is given below with its worst figure over its
 corners, where it occurs and what it was simulated on. The whole-circuit rows
-simulate the capacitance-only extractions of the drawn DAC, switch and
-comparator with vcm_gen and the kit cells between the blocks as schematics,
-which signoff marks "on the schematic" because not every block is drawn. The
-block rows run on their own block's extraction. The model rows run the Python
-model of bisalt/model.py with parameters from block simulations of the same
-netlists at the row's corner. The last column names the run that made each
-figure.
+simulate the capacitance-only extraction of the assembled core, which holds
+every drawn block and the routes between them, with the conversion logic in
+d_cosim or as its Yosys gate netlist. signoff marks them "on the schematic",
+because the macro with the routed logic is not drawn yet. The block rows run on
+their own block's extraction. The model rows run the Python model of
+bisalt/model.py with parameters from block simulations of the same netlists at
+the row's corner. The last column names the run that made each figure.
 
 .. include:: datasheet_table.rst
 
@@ -267,9 +285,14 @@ for each of the three draws of the kit's mismatch.
 8. Not yet met
 --------------
 
-The model's SFDR at ss_cold, a stretch row of at least 70 dB, is 66.1 dB. The
+The model's SFDR at ss_cold, a stretch row of at least 70 dB, is 68.2 dB. The
 tracking of the sampling switches limits it: with a zero tracking tau the
-noise-free model reaches 70.2 dB (``scripts/sfdr_contributions.py`` on the
+noise-free model reaches 80.8 dB (``scripts/sfdr_contributions.py`` on the
 parameters of the run above), and the drawn switches alone give 69.6 dB SFDR in
 the switch_track bench at that corner. A bootstrapped switch would remove most
 of the variation of tau over the swing. Every binding row is met.
+
+Chip fill on met4 over the DAC and the top-plate routes is not blocked. Magic
+reads the kit's met4 fill-block layer back as obstruction paint, which removes
+the fringe of every met4 edge beside it from the extraction (core_cp fell from
+63.5 to 41.8 fF at tt with it), so the core carries the block on met5 only.

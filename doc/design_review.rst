@@ -545,8 +545,8 @@ crossing, so no crossing corner was added to the sign-off configuration.
 
 The review of the signed-off macro and of the hard-macro plan found the cases
 below. Figures come from the clean-clone run named in the README unless a
-``signoff sim`` run is named. Rows 32 to 34 and 36 belong to later steps (the
-drawn vcm_gen, the assembled core and the bootstrapped switch).
+``signoff sim`` run is named. Row 36 belongs to the bootstrapped switch, a later
+step.
 
 .. list-table::
    :header-rows: 1
@@ -601,11 +601,29 @@ drawn vcm_gen, the assembled core and the bootstrapped switch).
      - tests/test_measure.py and tests/test_model.py, with a record cut inside its last line, out-of-range codes and each falling grid
      - Fixed
    * - 31
-     - The drawn DAC's wiring adds 0.69 to 0.80 fF a unit, unevenly (-0.18 LSB on c0 and c1)
+     - The drawn DAC's wiring adds 0.69 to 0.80 fF a unit, unevenly (-0.18 LSB on c0 and c1); the ring's ties are single vias and the pins labels; the layout fault is caught at ss_cold by 0.511 against 0.5
      - M
-     - Left to the redrawn DAC of the next step, with the ring's via arrays, ports and a planted fault caught clearly at every corner
-     - dac_weights
-     - Open: 0.157 to 0.227 LSB as before
+     - DAC redrawn: every column has the same eight strap slots on met1 (grounded guards at the plate edges, grounded fill), every strap the full height, met2 under the gaps tied to the unit's own bottom plate, 0.6 um row lines ended alike at both edges. Via arrays at every ground tie, every pin a port on metal. The fault runs one side's c0 strap under its trunk through the array
+     - dac_weights at tt, ss_cold and ff_hot; the per-capacitor wiring from ``signoff extract`` and scripts/cdac_wiring.py (section 9); the fault in the cdac configuration
+     - Fixed: wiring 0.5459 to 0.5500 fF a unit (0.0042 fF spread, 0.1085 before); dac_weights 0.022, 0.018 and 0.028 LSB at tt, ss_cold and ff_hot; the fault 0.70 to 1.03 LSB against 0.5
+   * - 32
+     - The locked Vcm row (1 % at the first sample) failed with 64 wake cycles and the first divider
+     - S
+     - 2 x 300 kOhm with 2 pF (an earlier step), now drawn with 14 interleaved segments an arm and end dummies; vcm_settle carries c9's bottom-plate wiring and vcm's route as the extracted core has them
+     - vcm_wake on the extracted vcm_gen at tt, ss_cold and ff_hot; wakeup_vcm on the extracted core at every corner; the open upper arm, now a patch of the layout script, fails vcm_wake
+     - Fixed: vcm_wake 2.7 to 4.1 mV; wakeup_vcm 3.3 to 4.9 mV (ss_hot; c9's bottom plate carries 25.6 fF of wiring in the redrawn DAC, against 16.5 fF); the open arm 12.6 to 16.5 mV
+   * - 33
+     - CI would grow to about 280 CPU minutes with rows on the core, transition benches and macro rows, and a row could run twice on one netlist
+     - M
+     - No row runs twice on one netlist: frontend_cp keeps ss_hot and ff_hot_lv beside core_cp's three corners, hold_droop and hold_margin keep ss_hot and ff_hot_lv beside the switch's own configuration; the transition search stays a make target; the switch, c5 and Vcm faults moved to the blocks' own short rows; the block configurations run in two chains beside the whole-circuit one
+     - the clean-clone CI time, README section 7
+     - Open: the clean-clone run of f311617 took 44.5 minutes (324 CPU minutes), because the whole-circuit runs on the core's extraction take longer (README section 7)
+   * - 34
+     - The top plates left at the DAC's outer corners, 120 um apart; routes to a centred comparator would add 20 to 35 fF a plate, no row would see them, and chip fill would add more
+     - S
+     - The top plates leave at the centre beside the grounded line and reach the comparator below on 0.4 um met4 routes between grounded walls over a grounded plane. The core's own row core_cp judges its extraction, which every whole-circuit deck and the model's front end simulate. A project row, top_plate_kick, reads the largest capacitance from a top plate to a switching net; a planted control run under a top-plate route fails it. Fill blocked on met5
+     - core_cp and top_plate_kick at tt, ss_cold and ff_hot; the core's fault
+     - Fixed: core_cp 63.5, 67.0 and 60.7 fF at tt, ss_cold and ff_hot; top_plate_kick 0.0199 fF against 0.09 fF, 0.412 fF under the fault. Met4 fill not blocked (row 45)
    * - 35
      - A one-row A-B-B-A input quad gives dp two drains and dn one, 4 to 7 mV of offset
      - S
@@ -629,19 +647,19 @@ drawn vcm_gen, the assembled core and the bootstrapped switch).
      - M
      - The static staircase now steps inside a sampling phase. A dummy from the opposite input on each plate would cancel the coupling at the core, for about 6 fF more Cp a side
      - switch_track prints the held sample's change over the hold (track_droop_mv, 4.1 to 6.0 mV with a moving input)
-     - Open, for the core
+     - Open: no dummy is drawn in the core; its extraction holds 2.3 fF from vinp to top_p, the switch's own
    * - 40
      - With the drawn switch and comparator Cp is 72.4 fF at ss_cold, so the core's routes have under 5 fF of the 77 fF
      - S
      - The comparator's pair kept its first area (four times the area gave 85 fF). The switch's MIM and stripes take about 10 fF. The core's routes and the Cp budget are the next step's
      - frontend_cp at every corner
-     - Open, for the core
+     - Fixed: the redrawn DAC has 23.5 fF a plate to ground against 32.2 fF, and the core's routes add about 3.9 fF (a copy of the core configuration on the schematic core with extracted leaves read 59.7, 63.1 and 57.0 fF); core_cp 63.5, 67.0 and 60.7 fF at tt, ss_cold and ff_hot, frontend_cp 66.9 and 61.3 fF at ss_hot and ff_hot_lv
    * - 41
      - Magic reads the fill-block layers back as obstruction and shields every wire from the substrate in the extraction
      - M
      - No leaf carries fill block; the core must block fill without changing its extraction
      - ``signoff extract`` of each leaf
-     - Open, for the core
+     - Partly fixed: the core carries the block on met5, where its extraction equals the one without it; on met4 it is not drawn (row 45)
 
 7. Code transitions near the largest DNL
 ----------------------------------------
@@ -836,3 +854,207 @@ and was not split further. Nothing was changed in the circuit for this. The
 gain of the codes is 1.8 to 3.0 % above one at the corners (gain_error row), so
 codes 0 and 1023 are reached up to 3 % inside the 2.4 V full scale, which the
 datasheet's input range states.
+
+9. Review of the drawn comparator and switch
+--------------------------------------------
+
+The review of the landing that drew the comparator and the switch found the
+cases below. Rows 43, 44, 46 and 55 belong to the macro's step and are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 4 26 26 14
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - 42
+     - CI took 33.2 minutes on 8 cores, over the 30 aimed at, before the vcm_gen, core and macro configurations; the open-Vcm fault reran the whole-circuit wake-up at five corners
+     - M
+     - Each fault aimed at the block's own short row (the open arm at vcm_wake, the switch's wells at switch_droop, c5 at dac_weights), the block configurations in two chains beside the whole-circuit one. The power deck is not yet shortened (row 46)
+     - the clean-clone CI time, README section 7
+     - Open: the clean-clone run of f311617 took 44.5 minutes (324 CPU minutes), because the whole-circuit runs on the core's extraction take longer (README section 7)
+   * - 43
+     - The agreement row moved from 0 to 0.56 LSB when the comparator and switch were drawn, and the cause was not isolated
+     - M
+     - Left to the macro's step
+     - agreement at tt
+     - Open: 0.50 LSB at tt, four codes differ by one, model gain 2.81 % against 2.71 %
+   * - 44
+     - The sine at every corner and the transition search were last run on the schematic comparator and switch
+     - M
+     - Left to the macro's step, to run once on the macro's netlists
+     - ``make sine-corners``, ``make transitions``
+     - Open
+   * - 45
+     - Magic reads the fill-block layers back as obstruction, so a block over the core would falsify Cp
+     - M
+     - The core is extracted with and without the block. On met5 over the DAC, the routes, the comparator and the switches the two agree exactly. On met4 the block cut core_cp from 63.5 to 41.8 fF at tt, so it is not drawn, and signoff/pending lists it as a limit of the tool
+     - the two extractions, table below
+     - Partly fixed: met5 blocked, met4 open
+   * - 46
+     - The power deck runs at reltol 1e-3, where half of it moved the total by 8 %, and spends 4.4 of its 8 us in power-down and wake-up
+     - M
+     - Left to the macro's step
+     - power, with its half-tolerance run
+     - Open
+   * - 47
+     - The README put three layout pictures between the block diagram and the results
+     - M
+     - The results follow the block diagram, and the layout has its own section after them
+     - reading the README
+     - Fixed
+   * - 55
+     - At ss_cold c1's move takes top_n from 0.95 to 0.15 V before it settles, and no row reads the top plates' lowest voltage during a conversion
+     - M
+     - Left to the macro's step
+     - static, with the plates' extremes printed
+     - Open
+
+The DAC's wiring per unit, the extracted capacitance between each capacitor's
+top plate and its bottom-plate net that is not a MIM unit, is given below for
+side p (side n is the same to the last digit), read by
+``python3 scripts/cdac_wiring.py`` from ``signoff extract signoff/cdac.toml
+cdac``. The first column is the layout of commit 0110559, the second that of
+this step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 20 20
+
+   * - Capacitor
+     - Units
+     - First drawing, fF a unit
+     - Redrawn, fF a unit
+   * - c0
+     - 120
+     - 0.6929
+     - 0.5459
+   * - c1
+     - 64
+     - 0.6865
+     - 0.5464
+   * - c2
+     - 32
+     - 0.7145
+     - 0.5476
+   * - c3
+     - 16
+     - 0.7196
+     - 0.5500
+   * - c4
+     - 8
+     - 0.7805
+     - 0.5496
+   * - c5
+     - 8
+     - 0.7153
+     - 0.5483
+   * - c6
+     - 4
+     - 0.7233
+     - 0.5470
+   * - c7
+     - 2
+     - 0.7191
+     - 0.5492
+   * - c8
+     - 1
+     - 0.7950
+     - 0.5492
+   * - c9
+     - 1
+     - 0.7784
+     - 0.5492
+   * - spread
+     -
+     - 0.1085
+     - 0.0042
+
+Each top plate has 23.52 fF to ground in the redrawn DAC (32.21 fF before), 35 aF
+to the other top plate and 0.28 fF to every other net but its own bottom plates.
+A second extraction with every unit split off as its own net put each unit's
+wiring from its row line, shield and pad within 7 aF, the straps left out.
+
+The core was extracted three times for the fill block (``signoff run
+signoff/bisalt_core.toml`` on copies of the core's layout). The table below
+gives the results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Fill block
+     - core_cp at tt, ss_cold and ff_hot, fF
+     - C(dp), C(dn), C(xp) and C(xn), fF
+   * - on met5, as drawn
+     - 63.53, 66.95, 60.75
+     - 6.712, 6.712, 8.110, 8.119
+   * - none
+     - 63.53, 66.95, 60.75
+     - 6.712, 6.712, 8.110, 8.119
+   * - on met4 and met5
+     - 41.78, 44.80, 39.52
+     - 6.708, 6.709, 8.110, 8.119
+
+10. Review of the macro and power plan
+--------------------------------------
+
+The review of the plan's power, macro and views found the cases below. Rows 48
+to 53 belong to later steps. Row 54 is covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 4 26 26 14
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - 48
+     - Decision latches opened for the whole step would pass the previous decision to the DAC while the comparator decides (543 against 640 at +0.30 V)
+     - S
+     - Each latch opened only in the low phase of its own step, cleared from track; a clock-gating check on each AND
+     - logic_bench, static, sine
+     - Open, for the power step
+   * - 49
+     - A clock gate costs 82 % of the flip-flop that it stops, and the routed clock tree adds 2 to 3 uW
+     - M
+     - One gate for the nine wake-up flip-flops, low-phase latches for the decisions, a split per group on the routed netlist
+     - the power split on the routed logic
+     - Open, for the power step
+   * - 50
+     - 3 uW of vref power is not explained and is as large as the power deck's tolerance error
+     - M
+     - Split vref's charge at a confirmed tolerance before changing a driver
+     - the split run
+     - Open, for the power step
+   * - 51
+     - macro_power on the extracted macro would bring CI to about 39 minutes
+     - M
+     - A CPU budget per configuration, the macro's chain first, a shorter power deck
+     - CI time of a clean clone
+     - Open, for the macro's step
+   * - 52
+     - The bootstrapped switch's stress bench prints gate voltages only
+     - M
+     - Drain-source and junction biases too, and a two-step discharge
+     - the stress bench at ff_hot
+     - Open, for the bootstrapped mode
+   * - 53
+     - The macro's LVS against the Yosys netlist cannot match the routed logic
+     - M
+     - LVS against the core's netlist joined with the flow's final netlist
+     - the macro's LVS
+     - Open, for the macro's step
+   * - 54
+     - The check of the fill block looked at Cp only
+     - M
+     - The extractions with and without the block compare C(dp), C(dn), C(xp) and C(xn) within 0.05 fF
+     - the two extractions, section 9
+     - Fixed: the met5 block leaves all four unchanged; the met4 block would move them by up to 4 aF

@@ -363,3 +363,96 @@ unless another run is named.
    and the hand estimate read 0.45 of the .noise figure at every corner of a
    clean-clone run. The replica now has the pair's size, and the estimate reads
    5 to 12 % below .noise. The row, which is the .noise figure, did not move.
+
+10. Drawn vcm_gen, redrawn DAC and the assembled core
+-----------------------------------------------------
+
+The figures below come from ``signoff extract`` and ``signoff run`` of the
+block's own configuration while it was drawn, unless another run is named.
+
+10.1 vcm_gen's MIM too close to the vcm riser
+   The vcm riser on met3 came 0.46 um from the MIMs' bottom plate and 0.8 um
+   from their capm, against 1.2 and 1.34 um (KLayout capm.2b_a, Magic capm.11).
+   The MIMs moved 0.8 um to the right. A narrow met4 strap that joined their two
+   top plates broke met4.5a, and one met4 sheet now covers both.
+
+10.2 DAC top plates at 90 fF to ground
+   The first centre-exit drawing kept the met4 over the dummy rows and full-width
+   row lines, and each top plate had 90 fF to ground. The met4 over the dummies
+   went and the row lines became 0.6 um wide over the middle of each capm.
+
+10.3 Outer straps coupled through the column gaps
+   A strap in a column's outer slot took about 90 aF from the row lines through
+   the gap between columns, however far it stood from the plate's edge. Each
+   column's outer slots now hold grounded guard straps.
+
+10.4 Core Cp at 86 fF from grounded bands
+   Grounded met2 bands under every gap between rows kept the straps out of the
+   row lines' fringe and made every unit's wiring alike within 4 aF, but took
+   each top plate to 46.8 fF of ground, and the core's front end read 85.9, 89.4
+   and 83.0 fF at tt, ss_cold and ff_hot against 77 fF. The met2 under each gap
+   is now tied to the bottom plate of the unit beside it, so the fringe lands on
+   the unit's own plate, and the trunks' met4 shields run only along the driver
+   band. Each top plate has 23.5 fF to ground, the units agree within 4 aF, and
+   core_cp is 60.7 to 67.0 fF.
+
+10.5 Bottom plates shorted by their gap pieces
+   The met2 piece under a column gap touched the next column's row-gap piece, so
+   every bottom plate of a side became one net in LVS. The column-gap piece now
+   starts 0.14 um above the row-gap piece.
+
+10.6 Column 0 lost its top-plate contacts
+   A 0.3 um row line over column 0 has no room for a capm contact, which must be
+   at least 0.32 um wide, and c0 extracted with 112 units. A 0.4 x 0.5 um met4
+   pad now sits over a 0.32 x 0.38 um contact.
+
+10.7 Per-unit spread hidden in the per-capacitor figure
+   The small capacitors sit in the middle of the array, so the per-capacitor
+   table agreed within 4 aF while row 0 read 28 aF low and column 0 33 aF high.
+   The extraction was repeated with each unit split off as its own net, and row
+   0's line and column 0's piece were resized until every unit agreed within
+   7 aF.
+
+10.8 DAC fault too weak
+   A c0 strap under the trunk in the driver band alone added 1.2 fF, and straps
+   on both sides gave 0.41 LSB at ss_cold, since removing the gain spreads an
+   error on both sides over the array. The fault runs one side's c0 strap under
+   its trunk from the driver band to the top of the array (0.70 to 1.03 LSB).
+
+10.9 Fill block on met4 read back as obstruction
+   With the kit's fill-block layer on met4 and met5 over the DAC and routes, the
+   core's extraction lost the fringe of every met4 edge beside the block, and
+   core_cp fell from 63.5 to 41.8 fF at tt. The block is drawn on met5 only,
+   where the extraction is the same as without it. Magic also skipped the
+   obstruction paint silently until its type was unlocked (``tech unlock``).
+
+10.10 Route walls in the core
+   One met4 wall piece between the inp stub and the DAC's exit was left floating,
+   and walls wider than their gap shorted the route to vss in LVS. The gap is now
+   derived from the route and wall widths, and a tied ground block joins the two
+   exits. Via stacks of the walls beside the switch's MIM broke capm.11 and moved
+   to the comparator's side.
+
+10.11 Vcm settling bench with the old DAC's loads
+   vcm_settle loaded vcm with 16 fF of c9 bottom-plate wiring, the figure of the
+   first DAC. The redrawn DAC ties the met2 under its gaps to the bottom plates,
+   and c9's plate now has 25.6 fF, so each conversion takes more charge from
+   vcm and its settled level rises further from that of the first sample. The
+   bench now carries 26 fF on each c9 plate and 69 fF of vcm wiring from the
+   extracted core, and vcm_wake reads 2.7 to 4.1 mV instead of 1.9 to 3.1 mV.
+
+10.12 Whole-circuit benches past their time limits
+   The bench minutes in signoff/bisalt.toml were three times the runs on the
+   leaves' extractions (static 22 minutes for 7-minute runs). On the core's flat
+   extraction a static run took 14 to 16 minutes in a clean-clone run, and a
+   second clean-clone run with a half-tolerance run beside it stopped every
+   static run at 22 minutes. Each whole-circuit bench's minutes are now three
+   times its run in the next clean-clone run (static 19.5 to 21.4 minutes).
+
+10.13 Static tolerance not confirmed on the core
+   On the core's extraction the level at -0.375 V converted to 345 and then 346
+   at ff_hot_lv (static_repeat 1 LSB, at its limit). A run at half the deck's
+   tolerances (reltol 2.5e-5, ``signoff sim`` of a copy of the configuration with
+   the halved deck) gave 345 twice, with the same static and gain figures, so
+   the second code is numerical error. It is not mended: the static deck still
+   runs at reltol 5e-5, and a tighter one roughly doubles its eight runs.

@@ -617,7 +617,7 @@ step.
      - M
      - No row runs twice on one netlist: frontend_cp keeps ss_hot and ff_hot_lv beside core_cp's three corners, hold_droop and hold_margin keep ss_hot and ff_hot_lv beside the switch's own configuration; the transition search stays a make target; the switch, c5 and Vcm faults moved to the blocks' own short rows; the block configurations run in two chains beside the whole-circuit one
      - the clean-clone CI time, README section 7
-     - Open: the clean-clone run of f311617 took 44.5 minutes (324 CPU minutes), because the whole-circuit runs on the core's extraction take longer (README section 7)
+     - Met: the clean-clone run of 28069cf took 27.7 minutes (212 CPU minutes); the run of f311617 took 44.5 minutes with a half-tolerance run beside it (README section 7)
    * - 34
      - The top plates left at the DAC's outer corners, 120 um apart; routes to a centred comparator would add 20 to 35 fF a plate, no row would see them, and chip fill would add more
      - S
@@ -876,7 +876,7 @@ cases below. Rows 43, 44, 46 and 55 belong to the macro's step and are open.
      - M
      - Each fault aimed at the block's own short row (the open arm at vcm_wake, the switch's wells at switch_droop, c5 at dac_weights), the block configurations in two chains beside the whole-circuit one. The power deck is not yet shortened (row 46)
      - the clean-clone CI time, README section 7
-     - Open: the clean-clone run of f311617 took 44.5 minutes (324 CPU minutes), because the whole-circuit runs on the core's extraction take longer (README section 7)
+     - Met: the clean-clone run of 28069cf took 27.7 minutes (212 CPU minutes); the run of f311617 took 44.5 minutes with a half-tolerance run beside it (README section 7)
    * - 43
      - The agreement row moved from 0 to 0.56 LSB when the comparator and switch were drawn, and the cause was not isolated
      - M

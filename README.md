@@ -57,8 +57,10 @@ signoff labels these rows "on the schematic" because the macro with the routed
 logic is not drawn yet. The block rows run on their own block's extraction. The
 model rows run the Python model with parameters from block simulations of the
 same netlists at the row's corner. The last column says what each figure was
-simulated on. The datasheet, doc/datasheet.rst, gives the pins, operating
-conditions, timing and curves.
+simulated on. A second clean-clone run, of 28069cf, which changes only the
+documents and the benches' time limits, gave every figure of the table the same.
+The datasheet, doc/datasheet.rst, gives the pins, operating conditions, timing
+and curves.
 
 <!-- results table, written by scripts/datasheet_table.py -->
 
@@ -378,21 +380,21 @@ doc/design_review.rst.
 
 ## 7. Run time
 
-The clean-clone `.ci/run` of section 2 took 44.5 minutes on 8 cores (324 CPU
-minutes), over the 30 minutes aimed at. The whole-circuit configuration's rows
-took 43.6 minutes and its one fault 2 s. Beside it the two chains of block
-configurations ended after 15 and 17 minutes: the core, vcm_gen, the switch and
-the comparator in one (the comparator's rows and fault 13.6 minutes of it), the
-DAC with its two faults in the other.
+The clean-clone `.ci/run` of 28069cf took 27.7 minutes on 8 cores (212 CPU
+minutes). The whole-circuit configuration's rows took 27.1 minutes and its one
+fault 2 s. Beside it the two chains of block configurations ended after 12 and
+11 minutes: the core, vcm_gen, the switch and the comparator in one (the
+comparator's rows and fault 10 minutes of it), the DAC with its two faults in
+the other. The run of f311617, with a half-tolerance static run beside it, took
+44.5 minutes.
 
 The whole-circuit benches now simulate the core's flat extraction, which has
 more coupling capacitors than the leaves' extractions together, and run more
 slowly. In a side-by-side check at tt (`signoff sim`, with an intermediate
 drawing of the DAC) a static run took 12.1 minutes on the core's extraction and
 9.0 minutes on the leaves', with the same number of time points. In the run of
-section 2 a static run took 19.5 to 21.4 minutes at the five corners and 10.4 to
-11.0 for the three mismatch draws, the sine 29.3 minutes, the power bench 19.6,
-the Monte Carlo samples 16.2 to 19.6 and the agreement bench 18.1. The static
-runs, the agreement's included, are nearly half of the CPU minutes. Each bench's
-`minutes` in signoff/bisalt.toml is at least three times its run in that whole
-run.
+28069cf the longest runs were the sine (15.6 minutes), the three Monte Carlo
+samples (12.3 to 13.5), the agreement bench (12.7), the power bench (11.8) and
+the eight static runs (7.9 to 11.4). Each bench's `minutes` in
+signoff/bisalt.toml is at least three times its run in the slower run of
+f311617.

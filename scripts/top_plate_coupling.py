@@ -18,32 +18,21 @@ import os
 import re
 import sys
 
+from cdac_wiring import read
+
 TOP_PLATES = ("top_p", "top_n")
 SWITCHING = re.compile(r"(d?c[pn]\d|xdac_c[pn]\d_b|clkc|clkc_a|cmp_[pn]|out[pn])")
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-VALUE = re.compile(r"([-+0-9.e]+)(meg|[afpnum])?")
-
-
-def farads(text):
-    match = VALUE.fullmatch(text.strip().lower())
-    if not match:
-        raise ValueError(f"unreadable capacitance {text!r}")
-    number, suffix = match.groups()
-    return float(number) * (1e6 if suffix == "meg" else SCALE.get(suffix or "", 1))
 
 
 def couplings(path):
     """{(top plate, net): farads} over every capacitor between the two."""
+    _, wiring = read(path)
     found = {}
-    with open(path) as netlist:
-        for line in netlist:
-            words = line.split()
-            if len(words) < 4 or words[0][0] not in "Cc":
-                continue
-            a, b = words[1].lower(), words[2].lower()
-            for plate, other in ((a, b), (b, a)):
-                if plate in TOP_PLATES and other not in TOP_PLATES:
-                    found[plate, other] = found.get((plate, other), 0.0) + farads(words[3])
+    for pair, value in wiring.items():
+        for plate in pair & set(TOP_PLATES):
+            others = pair - {plate}
+            if len(others) == 1 and not others & set(TOP_PLATES):
+                found[plate, next(iter(others))] = value
     return found
 
 

@@ -128,7 +128,7 @@ and vdd.
      - 1.2 V reference for the DAC drivers and the Vcm divider
    * - vinp, vinn
      - analog in
-     - differential input, 0 to 1.2 V on each pin, common mode Vref/2; the gain is 1.8 to 3.0 % above one, so codes 0 and 1023 are reached at about -1.165 and +1.165 V differential
+     - differential input, 0 to 1.2 V on each pin, common mode Vref/2; the gain is 2.4 to 3.5 % above one, so codes 0 and 1023 are reached at about -1.16 and +1.16 V differential (1.157 V at 3.5 %, 1.170 V at 2.4 %), before the comparator's offset
    * - vcm
      - analog out
      - Vref/2 from about 150 kOhm with 2 pF, for the input driver's common mode, no DC load; it steps up by about 10 mV when c9 moves in each conversion and settles back with a 0.3 us time constant
@@ -178,6 +178,9 @@ The macro is specified over the conditions below.
    * - Clock in power-down
      - stopped, high or low
      - pd and rst_n act without a clock edge
+
+vref must never exceed vdd: apply vdd first, or both together, because the DAC
+drivers' PMOS junctions conduct from vref into vdd while vdd is below it.
 
 The power-down figures are taken with the clock stopped before pd rises, as the
 chip stops it in sleep. With pd high, vcm_en is low, the divider is off, the

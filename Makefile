@@ -19,7 +19,7 @@ LAYOUTS    := cdac comparator sample_switch vcm_gen bisalt_core
 VENV       := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: venv build test signoff crossings sine-corners transitions cdac-check $(addsuffix -gds,$(LAYOUTS)) $(addsuffix -png,$(LAYOUTS)) cosim gates rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
+.PHONY: venv build test signoff crossings sine-corners transitions cdac-check $(addsuffix -gds,$(LAYOUTS)) $(addsuffix -png,$(LAYOUTS)) cosim gates wire-load rtl-test gates-test reset-test cosim-smoke datasheet-plots clean
 
 # ------------------------------------------------------------
 # Top-level targets
@@ -140,12 +140,32 @@ $(BUILD)/sar_ctrl_cosim.so: $(COSIM_RTL)
 # Gate netlist
 # ------------------------------------------------------------
 gates: $(BUILD)/sar_ctrl_gates.spice
-	@cat $(BUILD)/sar_ctrl_cells.txt
+	@cat $(BUILD)/sar_ctrl_cells.txt $(BUILD)/kit_cells.txt
 
-$(BUILD)/sar_ctrl_gates.spice: $(RTL) scripts/sar_ctrl_synth.tcl scripts/gates_spice.py | venv
+# The netlist's cells are the kit's, extracted from their layouts with the
+# top level's input cells, and every net carries the wire load that the
+# routed logic's fit in flow/wire_load.txt gives for its fanout.
+TOP_CELLS := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2
+
+$(BUILD)/sar_ctrl_gates.json: $(RTL) scripts/sar_ctrl_synth.tcl
 	mkdir -p $(BUILD)
 	LIBERTY=$(LIBERTY) BUILD=$(BUILD) yosys -q -l $(BUILD)/sar_ctrl_synth.log -c scripts/sar_ctrl_synth.tcl
-	python3 scripts/gates_spice.py $(BUILD)/sar_ctrl_gates.json $(KIT_SPICE) $@ > $(BUILD)/sar_ctrl_cells.txt
+
+$(BUILD)/kit_cells.spice: $(BUILD)/sar_ctrl_gates.json scripts/kit_cells.py | venv
+	python3 scripts/kit_cells.py $< $(KIT_SPICE) $(CELL_LIB)/mag $(MAGICRC) $@ \
+		--also $(TOP_CELLS) --dir $(BUILD)/kit_cells > $(BUILD)/kit_cells.txt
+
+$(BUILD)/sar_ctrl_gates.spice: $(BUILD)/sar_ctrl_gates.json $(BUILD)/kit_cells.spice flow/wire_load.txt scripts/gates_spice.py scripts/wire_load.py | venv
+	python3 scripts/gates_spice.py $< $(BUILD)/kit_cells.spice flow/wire_load.txt $@ > $(BUILD)/sar_ctrl_cells.txt
+
+# The wire load table is committed. It is remade outside CI from a routed
+# run of the flow (about 5 minutes on one core).
+ROUTED := $(BUILD)/flow/results/sky130hd/sar_ctrl/base/6_final.odb
+
+wire-load: venv
+	bash flow/run.sh
+	python3 scripts/wire_load.py $(ROUTED) $(LIBERTY) \
+		$(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre flow/wire_load.txt
 
 # ------------------------------------------------------------
 # Tests

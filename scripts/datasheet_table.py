@@ -17,7 +17,13 @@ import tomllib
 # where each row's figure comes from
 DRAWN = "extracted core"
 MODEL = "model, from the extracted core and comparator"
+GATES = "extracted core, gate-level logic of extracted kit cells with estimated wire loads"
 SOURCES = {
+    "power": GATES,
+    "power_loaded": GATES,
+    "power_wake_edges": GATES,
+    "pd_current_tt": GATES,
+    "pd_current_ff": GATES,
     "model_sndr": MODEL,
     "model_sndr_ff": MODEL,
     "model_sfdr": MODEL,

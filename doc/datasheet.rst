@@ -23,7 +23,7 @@ correct. The code is offset binary with the weights 480, 256,
 128, 64, 32, 32, 16, 8, 4, 2 and 1 of the eleven decisions.
 
 The macro runs from one supply of 1.5 to 1.98 V and a 1.2 V reference, takes a
-2.4 Vpp differential input about Vref/2, and draws about 33 uW at 1 MS/s. A
+2.4 Vpp differential input about Vref/2, and draws about 55 uW at 1 MS/s. A
 power-down pin acts at once, also with the clock stopped, and the first code
 after release follows about 5.1 us later.
 
@@ -249,11 +249,13 @@ Each row of the specification is given below with its worst figure over its
 corners, where it occurs and what it was simulated on. The whole-circuit rows
 simulate the capacitance-only extraction of the assembled core, which holds
 every drawn block and the routes between them, with the conversion logic in
-d_cosim or as its Yosys gate netlist. signoff marks them "on the schematic",
-because the macro with the routed logic is not drawn yet. The block rows run on
-their own block's extraction. The model rows run the Python model of
-bisalt/model.py with parameters from block simulations of the same netlists at
-the row's corner. The last column names the run that made each figure.
+d_cosim or, for power, as its Yosys gate netlist of kit cells extracted from
+their layouts with an estimated wire load on each net. signoff marks them "on
+the schematic", because the macro with the routed logic is not drawn yet. The
+block rows run on their own block's extraction. The model rows run the Python
+model of bisalt/model.py with parameters from block simulations of the same
+netlists at the row's corner. The last column names the run that made each
+figure.
 
 .. include:: datasheet_table.rst
 

@@ -277,13 +277,13 @@ below gives each run.
    * - power
      - tt
      - reltol 1e-3
-     - 34.08 uW
-     - 31.34 uW (margin 116 uW)
+     - 55.27 uW, 81 wake edges (extracted core, logic of extracted kit cells with wire loads)
+     - 55.37 uW, 81 wake edges (margin 94.7 uW)
    * - pd_current
      - tt
      - reltol 1e-3
-     - 15.69 nA
-     - 15.50 nA (margin 184 nA)
+     - 18.06 nA (extracted core, logic of extracted kit cells with wire loads)
+     - 16.87 nA (margin 182 nA)
    * - frontend
      - ff_hot
      - reltol 1e-5, vntol 1e-7
@@ -1003,8 +1003,9 @@ gives the results.
 10. Review of the macro and power plan
 --------------------------------------
 
-The review of the plan's power, macro and views found the cases below. Rows 48
-to 53 belong to later steps. Row 54 is covered here.
+The review of the plan's power, macro and views found the cases of rows 48 to
+54 below, and a run of the power bench with the gate netlist's cells extracted
+found row 55. Rows 48 to 53 belong to later steps.
 
 .. list-table::
    :header-rows: 1
@@ -1058,3 +1059,9 @@ to 53 belong to later steps. Row 54 is covered here.
      - The extractions with and without the block compare C(dp), C(dn), C(xp) and C(xn) within 0.05 fF
      - the two extractions, section 9
      - Fixed: the met5 block leaves all four unchanged; the met4 block would move them by up to 4 aF
+   * - 55
+     - Power logic without junctions or wire loads: 32.8 uW, first valid after 69 edges, not 81
+     - M
+     - Cells extracted from the kit's layouts, wire loads fitted to the routed logic
+     - power_loaded, power_wake_edges
+     - Fixed: 55.3 uW, 81 edges

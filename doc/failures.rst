@@ -148,6 +148,25 @@ unless another run is named.
    rst_n and pd with kit cells as the d_cosim top does, as clock tree synthesis
    would; the power bench at tt then reads 1.000 us (0.99995, schematic).
 
+4.5 Gate-level logic without junctions or wire loads
+   The gate netlist took its cells from the kit's sky130_fd_sc_hd.spice, whose
+   transistors carry no drain or source areas, and its nets carried no wire.
+   The power bench at tt read 32.78 uW (26.09 uW from vdd), and its first valid
+   came 69 rising clock edges after release, 4.26 us, against the RTL's 81,
+   which the bench did not check. At half the deck's tolerances the same
+   netlist counted 88 edges, and alone, without the core, at reltol 1e-4 it
+   counted 81, so the miscount was numerical error on nodes without
+   capacitance rather than a race in the logic. The cells are now extracted by
+   Magic from the kit's layouts, and each net carries the wire load of a fit
+   to the routed logic (580 fF in all). The bench then reads 55.27 uW
+   (46.99 uW from vdd) and 81 edges, also at half its tolerances, and the rows
+   power_loaded and power_wake_edges judge both. The runs are ``signoff sim``
+   of the new deck on the extracted core, those of the earlier netlist in a
+   scratch copy, and a plain ngspice deck for the logic alone. vref's share
+   rose from 6.69 to 8.28 uW. Its cause was not isolated: with the designed
+   wake-up the two conversions of the averaging window come 0.25 us earlier
+   and take other samples of the sine.
+
 5. Capacitor DAC layout
 -----------------------
 

@@ -44,6 +44,17 @@ at transistor level, which the power benches use. In both, sky130_fd_sc_hd cells
 at transistor level stand between the logic and every analog block, and those
 of the core are drawn in its row.
 
+The gate netlist's cells are extracted by Magic from the kit's own layouts
+(scripts/kit_cells.py into build/kit_cells.spice), so each transistor carries
+its drain and source areas and perimeters and each cell its internal wiring,
+as in the core's row. The extraction must give every cell the pins and device
+sizes of the kit's schematic. Each net of the logic carries an estimated wire
+load of about 1.16 fF for each input that it drives (580 fF in all), from a
+line fitted to the wire capacitance of the 314 nets of the flow's routed logic
+against their fanout, extracted with the kit's nominal openrcx rules
+(flow/wire_load.txt, written by `make wire-load`). The wires that will join
+the logic to the core and to the pins in the macro are not counted yet.
+
 ## 2. Results
 
 The table below is the specification table of the whole `signoff run` of
@@ -375,6 +386,7 @@ doc/design_review.rst.
 | `make transitions` | the transistor code widths about codes 272, 512 and 752 at ss_cold and ff_hot_lv beside the model's (benches/searches.toml) |
 | `PYTHONPATH=. python3 scripts/sfdr_contributions.py RUN/model_parameters.json` | the model's SNDR and SFDR with one error source removed at a time, from a model bench run |
 | `make cdac-png`, `make comparator-png`, `make sample_switch-png`, `make vcm_gen-png`, `make bisalt_core-png` | the layout pictures in doc/, with $PYTHON_EXE's klayout module |
+| `make wire-load` | the flow's routed logic, and flow/wire_load.txt fitted to its extracted nets |
 | `make gates-test`, `make reset-test`, `make cosim-smoke` | the logic bench on the gate netlist, the reset test, and a short d_cosim run |
 | `make datasheet-plots`, `python3 scripts/datasheet_table.py LABEL` | the datasheet's curves and the specification tables of the datasheet and this README, from a whole signoff run in build/signoff |
 

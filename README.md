@@ -58,7 +58,7 @@ the logic to the core and to the pins in the macro are not counted yet.
 ## 2. Results
 
 The table below is the specification table of the whole `signoff run` of
-2026-12-25, the run of `.ci/run` on a clean clone of commit f311617, with every
+2026-12-26, the run of `.ci/run` on a clean clone of commit 232c1dd, with every
 row of the six configurations (signoff/bisalt.toml, cdac, comparator,
 sample_switch, vcm_gen and bisalt_core). It is written from that run by
 `scripts/datasheet_table.py`, which also writes the datasheet's table. Every
@@ -68,8 +68,9 @@ signoff labels these rows "on the schematic" because the macro with the routed
 logic is not drawn yet. The block rows run on their own block's extraction. The
 model rows run the Python model with parameters from block simulations of the
 same netlists at the row's corner. The last column says what each figure was
-simulated on. A second clean-clone run, of 28069cf, which changes only the
-documents and the benches' time limits, gave every figure of the table the same.
+simulated on. Every figure but those of the power bench and pd_current is the
+same as in the clean-clone runs of f311617 and 28069cf, before the gate netlist's
+cells were extracted and its nets given wire loads.
 The datasheet, doc/datasheet.rst, gives the pins, operating conditions, timing
 and curves.
 
@@ -81,9 +82,9 @@ and curves.
 | Transistors, extracted DAC: 16 DC inputs across full scale, largest error from the endpoint line, untrimmed | at most 2 LSB | 1.0667 LSB (0.46667 to 1.0667) | ff_hot_lv | met on the schematic | extracted core |
 | Transistors, extracted DAC: gain error of the 16 DC inputs, reported | no limit | 2.7083 % (2.3958 to 3.5417) | tt | measured on the schematic (stretch) | extracted core |
 | Transistors: power-down release to the first code within 2 LSB of its settled value | at most 8 us | 5.0607 us (5.0603 to 5.0607) | ss_cold | met on the schematic | extracted core |
-| Transistors: total power from supply and Vref at 1 MS/s | at most 150 uW | 32.783 uW | tt | met on the schematic | extracted core |
-| Transistors: power-down current from supply and Vref | at most 200 nA | 16.899 nA | tt | met on the schematic (stretch) | extracted core |
-| Transistors: power-down current from supply and Vref | at most 2000 nA | 1357.4 nA | ff_hot | met on the schematic (stretch) | extracted core |
+| Transistors: total power from supply and Vref at 1 MS/s | at most 150 uW | 55.267 uW | tt | met on the schematic | extracted core, gate-level logic of extracted kit cells with estimated wire loads |
+| Transistors: power-down current from supply and Vref | at most 200 nA | 18.057 nA | tt | met on the schematic (stretch) | extracted core, gate-level logic of extracted kit cells with estimated wire loads |
+| Transistors: power-down current from supply and Vref | at most 2000 nA | 1383.5 nA | ff_hot | met on the schematic (stretch) | extracted core, gate-level logic of extracted kit cells with estimated wire loads |
 | Transistors, comparator loaded by the logic, extracted once drawn: decision time at 0.5 LSB overdrive | at most 20 ns | 10.153 ns | ss_cold | met on the schematic | extracted comparator |
 | Transistors, comparator: input-referred noise, an estimate from .noise | at most 0.6 mV | 0.3505 mV | ss_hot | met on the schematic | extracted comparator |
 | Model: SNDR of a -0.5 dBFS sine | at least 55 dB | 60.164 dB | ss_cold | met | model, from the extracted core and comparator |
@@ -97,6 +98,8 @@ and curves.
 | Stock OpenROAD flow: worst hold slack over the slow and fast corners with a 5% derate | at least 0 ns | 0.157 ns | tt | met | routed logic layout |
 | Control logic core area after the flow, reported | no limit | 4324.1 um2 | tt | measured (stretch) | routed logic layout |
 | Whole circuit with the kit's mismatch: largest error from the endpoint line of the 16 DC inputs | at most 2 LSB | 0.73333 LSB (0.6 to 0.73333) | tt sample 1 | met on the schematic | extracted core |
+| Transistors, gate-level logic of kit cells extracted from their layouts, with an estimated wire load on each net: total power from supply and Vref at 1 MS/s | at most 150 uW | 55.267 uW | tt | met on the schematic | extracted core, gate-level logic of extracted kit cells with estimated wire loads |
+| Whole circuit, gate-level logic: rising clock edges from power-down release to the first valid, 81 in the RTL | at least 81, at most 81 edges | 81 edges | tt | met on the schematic | extracted core, gate-level logic of extracted kit cells with estimated wire loads |
 | DAC with its loads: c0's step from 6.25 ns after the falling edge, the latest the routed logic may deliver it, error at the next comparator edge | at most 4 units | 0.002688 units (0.000896 to 0.002688) | ss_cold | met on the schematic | extracted core |
 | DAC with its loads: every step after c0 from 6.25 ns after the falling edge, the latest the routed logic may deliver it, largest error at the next comparator edge | at most 0.25 LSB | 0.070144 LSB (0.0055467 to 0.070144) | ss_cold | met on the schematic | extracted core |
 | Model: SNDR of a -0.5 dBFS sine at fast, 1.98 V, 85 C, where the comparator noise is highest | at least 55 dB | 59.037 dB | ff_hot | met | model, from the extracted core and comparator |
@@ -392,6 +395,15 @@ doc/design_review.rst.
 
 ## 7. Run time
 
+The clean-clone `.ci/run` of 232c1dd took 104 minutes on 8 cores (789 CPU
+minutes), over the 30 minutes aimed at, and every configuration ended SIGNOFF
+PASS. Its benches ran about four times as long as in the run of 28069cf below,
+those that did not change too (the static runs 41.6 to 45.6 minutes, the sine
+64.7), so the machine set most of that time. The power bench took 47.6 minutes
+and pd_current 18.1 and 19.9, on the gate netlist of extracted cells with wire
+loads. In that run the flow took 6.2 of its 8 minutes, dac_settling 12.5 of 15
+and the model 15.6 of 20.
+
 The clean-clone `.ci/run` of 28069cf took 27.7 minutes on 8 cores (212 CPU
 minutes). The whole-circuit configuration's rows took 27.1 minutes and its one
 fault 2 s. Beside it the two chains of block configurations ended after 12 and
@@ -409,4 +421,5 @@ drawing of the DAC) a static run took 12.1 minutes on the core's extraction and
 samples (12.3 to 13.5), the agreement bench (12.7), the power bench (11.8) and
 the eight static runs (7.9 to 11.4). Each bench's `minutes` in
 signoff/bisalt.toml is at least three times its run in the slower run of
-f311617.
+f311617, and those of power and pd_current about three times their runs on the
+extracted cells with six other simulations beside them.

@@ -64,8 +64,8 @@ def convert(netlist_path, cells_path, wire_load_path, output_path):
 
     lines = []
     counts = {"cells": 0, "flip_flops": 0, "latches": 0}
-    fanout = {name: 1 for port, info in module["ports"].items() if info["direction"] == "output"
-              for name in [names[bit] for bit in info["bits"]]}
+    fanout = {names[bit]: 1 for info in module["ports"].values() if info["direction"] == "output"
+              for bit in info["bits"]}
     for number, cell in enumerate(module["cells"].values(), start=1):
         kind = cell["type"]
         if DROPPED.search(kind):
@@ -97,11 +97,10 @@ def convert(netlist_path, cells_path, wire_load_path, output_path):
             counts["latches"] += 1
 
     # wire loads, in the order of the nets' names
-    wires = []
-    for node in sorted(fanout):
-        wires.append(f"cw_{node} {node} vss {intercept + slope * fanout[node]:.3f}f")
+    loads = {node: intercept + slope * sinks for node, sinks in sorted(fanout.items())}
+    wires = [f"cw_{node} {node} vss {load:.3f}f" for node, load in loads.items()]
     counts["wire_loads"] = len(wires)
-    counts["wire_ff"] = round(sum(intercept + slope * value for value in fanout.values()), 1)
+    counts["wire_ff"] = round(sum(loads.values()), 1)
 
     with open(output_path, "w") as handle:
         handle.write("* ------------------------------------------------------------\n")

@@ -57,13 +57,13 @@ def read_spef(path):
                 raise SystemExit(f"{path}: a net before *C_UNIT")
             section = None
             current = {"name": names.get(words[1], words[1]), "total": float(words[2]) * scale,
-                       "sinks": 0, "drivers": 0}
+                       "sinks": 0}
         elif key in ("*P", "*I") and current is not None:
             if len(words) < 3 or words[2] not in ("I", "O", "B"):
                 raise SystemExit(f"{path}: unread connection: {line}")
             # an output port is a sink seen from inside, an input port a driver
             inward = words[2] == "I" if key == "*I" else words[2] == "O"
-            current["sinks" if inward else "drivers"] += 1
+            current["sinks"] += inward
         elif key == "*END" and current is not None:
             nets.append(current)
             current = None

@@ -154,6 +154,7 @@ Several rows sit close to their limits, for the reasons below.
 
 | Row | Figure and limit | Cause |
 |---|---|---|
+| power_wake_edges | 81 against exactly 81 (tt) | an exact count: the RTL takes 81 rising clock edges from release to the first valid, so any other count is a fault of the gate-level simulation |
 | static_repeat | 1 LSB against 1 LSB (ff_hot_lv) | numerical error of the static deck at reltol 5e-5 on the core's extraction; a run at half of it gives 0 LSB |
 | wakeup_vcm | 4.9 mV against 6 mV (ss_hot) | c9's bottom plate has 25.6 fF of wiring in the redrawn DAC (16.5 fF before), so each conversion takes more charge from vcm and lifts its settled level further above that of the first sample |
 | hold_droop, switch_droop | 0.216 LSB against 0.25 LSB (ff_hot) | about 1.3 nA of subthreshold leakage of the LVT NMOS at a 0 V input |
